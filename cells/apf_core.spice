@@ -1,5 +1,10 @@
 * apf_core: the all-pass, its replica and three CM loops
 
+.include apf_ota.spice
+.include apf_trires.spice
+.include apf_cmfb.spice
+.include apf_replica.spice
+
 .subckt apf_core vdd vss vcm inp inn outp outn vc dvp dvn repp repn vtail vbn enb0 enb1 enb2
 * FIRST SECTION
 XOTA1 vdd vss inp inn bp bn cmb vtail enb0 enb1 enb2 apf_ota1

@@ -1,5 +1,9 @@
 * apf_replica: unit copy of the two b slices of OTA2 driving one Rrep unit
 
+.include apf_ota.spice
+.include apf_trires.spice
+.include apf_cmfb.spice
+
 * PAIR DEVICE ARRAY
 * Four parallel strings of four signal-unit devices in series: the unit's W/L
 * and current density at 16 times its area, so gm tracks the unit.
