@@ -17,7 +17,7 @@ XCMB vdd vss bp bn vcm cmb vtail vbn apf_cmfb
 * SECOND SECTION
 XOTA2 vdd vss inp inn bp bn outp outn cmo vtail enb0 enb1 enb2 apf_ota3
 XR4 outp outn m4 vc vss enb0 enb1 enb2 apf_trires
-XCMO vdd vss m4 m4 vcm cmo vtail vbn apf_cmfb
+XCMO vdd vss m4 vcm cmo vtail vbn apf_cmfb_slow
 
 * REPLICA
 XREP vdd vss dvp dvn repp repn vcm vc vtail vbn apf_replica

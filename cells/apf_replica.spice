@@ -36,5 +36,5 @@ XB vdd vss d1 d2 tail outp outn cmc vtail vss apf_ota_body
 XU0 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XU1 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XR repp repn mr vc vss apf_trires_unit
-XCM vdd vss repp repn vcm cmr vtail vbn apf_cmfb
+XCM vdd vss repp repn vcm cmr vtail vbn apf_cmfb wtail=0.42 ltail=14 lrc=219
 .ends

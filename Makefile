@@ -1,0 +1,41 @@
+# apf: tunable first-order all-pass phase shifter, SKY130
+
+PYTHON ?= python3
+CONFIG := signoff/apf.toml
+BENCHES := ac tran stab
+export PYTHONPATH := $(CURDIR)/python
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: all typical test unit signoff pending plot gmid review clean
+
+# WHOLE CIRCUIT AT TYPICAL
+all: typical
+
+typical: $(BENCHES:%=build/typical/%.log)
+	@$(PYTHON) scripts/results.py $(BENCHES:%=build/signoff/apf.sim.%/spec/values.csv)
+
+build/typical/%.log: cells/*.spice benches/%.sp
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $* --corner tt --samples 0 > $@ 2>&1 || (cat $@; exit 1)
+
+# TESTS AND SIGN-OFF
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+# RECORDS OUTSIDE CI
+plot:
+	$(PYTHON) scripts/plot_codes.py build/signoff/apf.sim.ac/spec/ac/tt doc/figures/code_sweep.png
+
+clean:
+	rm -rf build
