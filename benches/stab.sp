@@ -35,8 +35,9 @@ XR4 outp outn m4 vc 0 enb0 enb1 enb2 apf_trires
 XCMO vdd 0 m4 vcm cmo_a vtail iref apf_cmfb_slow
 XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
-XRR repp repn mr vc 0 apf_trires_unit
-XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219
+XRP repp mr vc 0 apf_replica_trihalf
+XRN repn mr vc 0 apf_replica_trihalf
+XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=1.9 lmc=18
 
 * PROBES: a is the driving block's output, b the input it feeds
 Vps vc vc_a dc 0 ac 0

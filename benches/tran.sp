@@ -74,10 +74,12 @@ echo "code_near = $near"
 echo $near > code_near.txt
 
 * POWER-UP WITH THE TONE ON
+* uic starts every node at 0 V; without it ngspice would take the dc values
+* of the supplies for the initial operating point.
 alterparam code=$near
 reset
 save v(sp) v(sn) v(outp) v(outn) v(xdut.vc) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.repp) v(xdut.repn)
-tran 4n 35u 0 4n
+tran 4n 35u 0 4n uic
 let vsrc = v(sp)-v(sn)
 let vout = v(outp)-v(outn)
 let vc = v(xdut.vc)
@@ -93,7 +95,7 @@ foreach k 0 7
   alterparam tone=0
   reset
   save v(sp) v(sn) v(outp) v(outn) v(xdut.vc) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.repp) v(xdut.repn) i(vdd)
-  tran 20n 32u 0 20n
+  tran 20n 32u 0 20n uic
   let vsrc = v(sp)-v(sn)
   let vout = v(outp)-v(outn)
   let vc = v(xdut.vc)

@@ -10,7 +10,7 @@
 * other integrator, so the zero of Rc Cx sets the phase margin.
 * Cx returns to vbn, not vss: the trim gate sits near vbn in operation, so at
 * power-up cx rises with vbn and the slow integrator has little to slew.
-.subckt apf_cmfb vdd vss sensep sensen vcm cmc vtail vbn wtail=1 ltail=4 lrc=500
+.subckt apf_cmfb vdd vss sensep sensen vcm cmc vtail vbn wtail=1 ltail=4 lrc=500 wmc=0.42 lmc=4
 * tail: 0.815 uA on b (a quarter of the unit-tail reference), 0.12 uA on rep
 * so that the lighter rep node crosses near 1 MHz
 XT t vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wtail} l={ltail} ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,9 +28,9 @@ XCX cz vbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * trim and fixed parts of the source current (1.45 uA fixed, 0.18 uA trim)
 XMZ cmc cx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF cmc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.58 l=2 ad=0.17 as=0.17 pd=1.74 ps=1.74
-* copy of a unit output source and its switch
+* copy of the output source it drives, and its switch
 XSW sc vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC cmc cmc sc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMC cmc cmc sc vdd sky130_fd_pr__pfet_01v8 w={wmc} l={lmc} ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 * out LOOP

@@ -34,7 +34,7 @@ CORNERS = (
 )
 MISMATCH_SECTION = "tt_mm"  # the kit's tt with MC_MM_SWITCH=1
 
-DEVICES = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8": "p"}
+DEVICES = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8": "p", "pfet_01v8_lvt": "p"}
 
 # SWEEP SETTINGS
 
