@@ -43,7 +43,7 @@ XLOAD vdd 0 outp outn lop lon lcmc lvt 0 0 0 apf_ota1
 Vlop lop 0 0.6
 Vlon lon 0 0.6
 XLCSW lcs 0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLC lcmc lcmc lcs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLC lcmc lcmc lcs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 ILC lcmc 0 1.63u
 CLp outp 0 50f
 CLn outn 0 50f

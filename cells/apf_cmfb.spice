@@ -30,7 +30,7 @@ XMZ cmc cx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps
 XMF cmc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.58 l=2 ad=0.17 as=0.17 pd=1.74 ps=1.74
 * copy of the output source it drives, and its switch
 XSW sc vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC cmc cmc sc vdd sky130_fd_pr__pfet_01v8 w={wmc} l={lmc} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMC cmc cmc sc vdd sky130_fd_pr__pfet_01v8_lvt w={wmc} l={lmc} ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 * out LOOP
@@ -49,8 +49,8 @@ XMX cx y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1
 * integrator, 5 pF
 XCX cx vbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * trim (about 70 nA) and fixed (1.55 uA) parts of the source current
-XMZ cmc cx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ cmc cx vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XMF cmc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=2 ad=0.18 as=0.18 pd=1.86 ps=1.86
 XSW sc vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC cmc cmc sc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMC cmc cmc sc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

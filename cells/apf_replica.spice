@@ -46,8 +46,8 @@ XM4 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 p
 XM5 outp d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 outn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sources, unit W/L at 20 times the area
-XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8 w=1.9 l=18 ad=0.55 as=0.55 pd=4.48 ps=4.48
-XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8 w=1.9 l=18 ad=0.55 as=0.55 pd=4.48 ps=4.48
+XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=18 ad=0.55 as=0.55 pd=4.48 ps=4.48
+XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=18 ad=0.55 as=0.55 pd=4.48 ps=4.48
 .ends
 
 .subckt apf_replica_unit vdd vss inp inn outp outn cmc vtail

@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level apf was built,
+with its cause and the fix. Figures are schematic simulations at tt unless a
+corner is named.
+
+Replica pair tracking with short devices
+----------------------------------------
+
+The first unit pair was pfet_01v8_lvt at W = 1.55 um, L = 0.5 um, chosen to keep
+the gate load on b and out small. Its replica, a series-parallel array of the
+same device, showed 5 % more transconductance than the unit at tt and 19 % more
+at ff_hot, because a stack of short devices behaves like one long device and
+loses the short-channel effects of the unit. The servo would have carried that
+spread straight into e.
+
+Fix: the unit pair moved to L = 1 um (W = 2.85 um). With a stack of four the
+replica was then 3.8 % weak at tt, 0.7 % at ff_hot and 4.8 % at ss_cold
+(bench: unit and replica unit side by side, outputs held at 0.6 V). The tt part
+is folded into the string ratio. The corner spread is still open and is the
+first suspect for the flatness rows at the corners.
+
+Pair headroom at ff_hot
+-----------------------
+
+With nfet_01v8 mirrors the diode sat at 0.77 V at ff_hot while the pair source
+fell to 0.94 V, leaving 0.17 V across the pair, which then left saturation and
+lost a third of its gm.
+
+Fix: the unit mirrors are nfet_01v8_lvt, which gives the pair about 0.1 V more
+at every corner.
+
+Proportional CM loops left a CM error of 8 mV
+---------------------------------------------
+
+The first CMFB mirrored the sense current into a diode that copies the unit
+source. Its loop gain left b 7.5 mV and rep 8 mV above vcm, from the different
+drain voltages of the diode and the sources it copies. Because each floating
+triode pair moves 0.5 % a mV, rep alone shifted e by about 4 % and the gain by
+-0.66 dB.
+
+Fix: every loop integrates its error (apf_cmfb, apf_cmfb_slow) and trims only a
+small part of the source current, the fixed part coming from vbn.
+
+First integrating CM loops oscillated
+-------------------------------------
+
+With one compensation for all three loops the out loop had 0.4 deg of phase
+margin and the b loop 12 deg (stab bench). The tran bench showed gain +27 dB and
+THD 31 %. The out node has a fraction of a pF and a CM impedance of ro/N, so its
+pole sits near 400 kHz at code 0, while b carries 11 pF and rep a few pF.
+
+Fix: b and rep use a PI controller (Rc in series with Cx) whose zero lies below
+the crossover, and rep a lower tail current because its node is lighter. out uses
+a pure integrator with a 68 nA tail and a weak trim device, so it crosses near
+130 kHz at every code. All CM loops now have 64 deg or more at tt.
+
+Start-up lock of the integrating loops
+--------------------------------------
+
+From power-up the rep CM stayed at 0.21 V and VC at 0.68 V for the whole 30 us
+record at every code (tran bench). The integrators started at 0 V and slewed at
+their tail current (68 to 120 nA into 5 pF), so the trim gates needed tens of
+microseconds to reach their operating point, while the servo cannot start before
+rep is at vcm.
+
+Fix: each integrating capacitor returns to vbn instead of vss. The trim gate sits
+near vbn in operation, so at power-up cx rises with vbn and little is left to
+slew. Settling at tt is now 12 to 17 us.
+
+Power-up that was not one
+-------------------------
+
+The first tran bench let ngspice solve the initial operating point, for which it
+takes the dc values of the supplies, not their value at t = 0. The run therefore
+started from a settled circuit, and at ss_cold that operating point did not
+converge at all.
+
+Fix: the tran runs use uic, so every node starts at 0 V and the supplies ramp
+from 0.
+
+Replica offsets under mismatch
+------------------------------
+
+In the first 30-sample ac run flat_db reached 16 dB and one sample had an
+inverted response. The replica shared the unit's small mirrors and sources,
+whose mismatch (about 6 mV of threshold on 0.84 um2 devices) appears at rep as an
+offset that the servo reads as a gain error of up to 10 %.
+
+Fix: the replica body has long mirrors (W = 4 um, L = 19 um) and sources
+(W = 1.9 um, L = 18 um) at the unit's W/L, its pair devices are arrays of 64
+signal units, and Rrep is 16 times the area of the R4 unit. A first try left the
+rep loop latched at 0.2 V, because the CMFB diode no longer matched the long
+sources it drives. The CMFB diode now takes the geometry of the sources on its
+loop.
+
+Noise above the limit
+---------------------
+
+ac.noise_nv reads 104 nV/rtHz at tt against 90. The per-device .noise table at
+1 MHz and code 2 gives the NMOS diodes and mirror outputs 53 % of the output
+noise power, the pair 22 %, the sources 13 % and the triodes 12 %. The mirrors
+run near gm/ID 7.5, not the 4 of the budget, because at 1.63 uA a minimum-width
+device at gm/ID 4 needs L = 5 um and its pole would fall to about 35 MHz, which
+the flatness row cannot afford. This is open.

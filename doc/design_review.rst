@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+requirement and the plan. They worked concrete cases through it and reported
+faults they could show. A first reading gave findings 1 to 10, a second reading
+of the rebuilt plan 11 to 15, and a later reading cases R1 to R3. Each row gives
+the failing case, its severity, the fix or the reason for none, and the run that
+covers it. "Covered at tt" means the run exists and was made at tt only; the
+corner part belongs to the corner and mismatch step and stands in
+``signoff/pending`` where a row is unmet.
+
+Severity: high breaks a binding row at tt, medium breaks one at a corner or
+under mismatch, low costs margin only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, status
+   * - 1
+     - CMFB on the triode mid-point puts Rrep, which carries DC, at another CM
+       than R3 and R4; -0.5 dB at tt, -3.4 dB at dv = 50 mV
+     - high
+     - Gate-input CMFB on b and rep; out senses the R4 mid-point, which carries
+       no DC. Mid-points float
+     - ``make review`` operating point (CM minus vcm of b, out, rep and R3, R4
+       over Rrep at the settled VC); ac.flat_db in CI. tt only
+   * - 2
+     - Held mid-point drives each half of R4 single-ended; HD3 1.3 % at tt
+     - high
+     - Balanced triode pairs at a fixed CM, square-law term cancels
+     - tran.thd_pct with the harmonic table (hd2_dbc to hd9_dbc) at every
+       corner in CI
+   * - 3
+     - Replica and servo offset over dv sets e; about 1.5 dB worst of 30
+     - medium
+     - Replica pair as arrays of the signal unit (64 units a device), large
+       replica mirrors and sources, servo pairs of 320 um2; dv = 36 mV. The
+       0.2 mV of the plan is not reached yet
+     - ``make review`` sweep of e against dv; flatness_mismatch (30 samples) in
+       CI, pending
+   * - 4
+     - Supply with seven 1:1 slices, 404 uA at code 7
+     - high
+     - Unit cells switched by the code, replica at constant current
+     - tran.idd_ua at code 7 in CI; current by block in ``make review``
+   * - 5
+     - Fixed slices tuned by current: gm/ID 15 at the 1 MHz code, THD 1.45 %
+     - high
+     - Unit cells in groups of weight 2, 1, 2, 4; every unit at gm/ID 10
+     - ``make review`` gm/ID and current of a unit of each group against the
+       replica's at codes 0, 2 and 7; tran.thd_pct in CI
+   * - 6
+     - Noise 87 nV/rtHz at tt and 100 at ff_hot with the planned mirrors
+     - high
+     - 1:1 mirrors, per-device noise counted. The mirrors run at gm/ID 7.5,
+       not 4, to keep their pole above 100 MHz; the row is missed
+     - ac.noise_nv in CI; per-device .noise table grouped in
+       ``make review``. Pending
+   * - 7
+     - Parasitic poles: out pole at 33 MHz at ff_hot, slice poles at 40 MHz
+     - medium
+     - Out load budget and mirror poles of 150 MHz or more in the plan; the
+       first cut has mirror poles near 150 MHz and an out load near 280 fF
+     - ac at ff_hot in CI (gain_10mhz_db printed). Corner part next step
+   * - 8
+     - Triode mismatch with R4 capped by its load on out; 0.91 dB median worst
+       of 30
+     - medium
+     - Rrep is 16 times the area of the R4 unit. R3 arrays not built yet
+     - flatness_mismatch in CI, pending. Next step
+   * - 9
+     - Start-up lock with VC at 0
+     - high
+     - Gate-input CM loops hold the outputs at vcm without the triodes; the
+       integrating CM loops return their capacitor to vbn so that they do not
+       slew for tens of microseconds
+     - tran from 0 V at code_near, 0 and 7 at every corner in CI; start with
+       VC at VDD in ``make review``
+   * - 10
+     - One fixed "1 MHz code" lands at 0.76 or 1.24 MHz at the crossings
+     - medium
+     - Every bench finds code_near itself with a short ac code sweep
+     - ac and tran in CI. The crossings are the next step
+   * - 11
+     - CM loop offsets move the floating triodes 0.5 % a mV
+     - medium
+     - Integrating CM loops; sense devices of 80 um2 (40 um2 each half). A
+       systematic offset of a few mV common to all three loops remains
+     - ``make review`` operating point; flatness_mismatch in CI. Pending
+   * - 12
+     - Noise factor miscounted, 94 nV/rtHz at ff_hot
+     - high
+     - Counted device by device in the .noise table
+     - Per-device table in ``make review``; ac.noise_nv in CI. Pending
+   * - 13
+     - The servo holds the chord gain, not the small-signal gain
+     - medium
+     - String ratio 2(1 + c) with c = -2.5 %, which also folds the replica's
+       tracking against the unit at tt
+     - ``make review`` sweep of e against dv; ac.flat_db in CI
+   * - 14
+     - Code switches in some tails only; e = -1.9 % at code 2
+     - high
+     - The same switch at the same current density in every tail, output
+       source, replica and reference
+     - ``make review`` current per unit of each group against the replica
+   * - 15
+     - Area and run time of the matched devices
+     - low
+     - Only the replica pair is an array; mirrors, sources and servo pairs are
+       single large devices
+     - CPU seconds of one tt tran recorded in the README; area in the layout
+       step
+   * - R1
+     - settle_us accepted output CMs within 5 mV while the gain was 0.6 dB off
+     - high
+     - b and out CMs averaged over one tone period must be within 1 mV of
+       final, VC within 1 mV, rep within 5 mV
+     - tran.settle_us in CI; tests/test_tone.py
+   * - R2
+     - A feed-forward capacitor for a heavy out load increases the droop
+     - medium
+     - No feed-forward capacitor is used. The out load (next stage and wiring)
+       must be within 165 fF before layout, else R_M is lowered by raising C
+       and g. The first cut misses this (about 280 fF with the apf_ota1 load)
+     - ac at ff_hot in CI; layout step. Pending with the flatness row
+   * - R3
+     - flat_db read as peak gain passes any droop
+     - high
+     - flat_db is the largest abs(20 log10 \|H\|) from 100 kHz to 10 MHz
+     - tests/test_response.py (droop-only case); ac.flat_db in CI
