@@ -39,7 +39,10 @@ XRP repp mr vc 0 apf_replica_trihalf
 XRN repn mr vc 0 apf_replica_trihalf
 XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=1.9 lmc=18
 
-* PROBES: a is the driving block's output, b the input it feeds
+* PROBES: a is the driving block's output, b the input it feeds.
+* The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
+* injection. A loop with two integrators starts near -180 deg, which cph can
+* report as +180, so a start above +90 deg is taken one turn lower.
 Vps vc vc_a dc 0 ac 0
 Ips 0 vc_a dc 0 ac 0
 Vpb cmb_b cmb_a dc 0 ac 0
@@ -92,6 +95,10 @@ foreach k 0 1 2 3 4 5 6 7
   let loop = (tvv*ti-1)/(tvv+ti+2)
   let loopdb = db(loop)
   let loopdeg = 180/pi*cph(loop)
+  let startdeg = loopdeg[0]
+  if startdeg > 90
+    let loopdeg = loopdeg - 360
+  end
   meas ac unity when loopdb=0
   meas ac phase find loopdeg at=unity
   let pm = 180+phase
@@ -119,6 +126,10 @@ foreach k 0 7
     let loop = (tvv*ti-1)/(tvv+ti+2)
     let loopdb = db(loop)
     let loopdeg = 180/pi*cph(loop)
+    let startdeg = loopdeg[0]
+    if startdeg > 90
+      let loopdeg = loopdeg - 360
+    end
     meas ac unity when loopdb=0
     meas ac phase find loopdeg at=unity
     let pm = 180+phase

@@ -16,6 +16,7 @@ TONE_HZ = 1e6
 TONE_PERIODS = 8
 FINAL_WINDOW = 4e-6
 MIN_RECORD = 30e-6
+START_TOLERANCE = 1e-9
 
 # SETTLING BANDS
 TOLERANCES = {"vc": 1e-3, "cm_b": 1e-3, "cm_out": 1e-3, "cm_rep": 5e-3}
@@ -41,7 +42,8 @@ def record(path: Path, names):
             f"{path}: expected one plot with scale 'time', found {len(plots)}")
     plot = plots[0]
     t = plot.scale
-    if t.size < 2 or abs(t[0]) > 1e-12:
+    # A run with uic has no point at t = 0 and starts one hundredth of a step later
+    if t.size < 2 or abs(t[0]) > START_TOLERANCE:
         raise RawFileError(f"{path}: record must start at t = 0, where settling is counted from")
     # The final value is the mean over the last 4 us, and a short record would take
     # a tail that still moves as final

@@ -1,0 +1,119 @@
+# apf: tunable first-order all-pass phase shifter, SKY130
+
+apf is a fully differential MOS-C all-pass for the low-IF image-reject path of
+a sub-GHz receiver. Its response is H(s) = (1 - s R_M C)/(1 + s R_M C), so the
+magnitude is flat and the phase passes -90 deg at f0 = 1/(2 pi R_M C). A 3-bit
+code sets f0 from 0.48 to 2.09 MHz in steps of 0.23 MHz. The response stays
+flat only while g R_M = 1 in every path (G R_M = 2 for the whole OTA), and a
+replica servo holds that ratio: it sets the gate voltage VC of every
+nfet_01v8_lvt triode resistor so that a replica OTA driving a replica triode
+resistor shows a gain of exactly 2(1 + c) against a res_high_po string.
+
+The circuit is hand-written SPICE on the SKY130 kit, sized from gm/ID tables
+that `make gmid` builds from ngspice sweeps (`doc/gmid/`).
+
+## Block diagram
+
+```
+ iref  code[2:0]                                                 vcm
+   |      |                                                       |
+ +-v------v-----+ vtail, enb[2:0]       +--------------------------v--+
+ |   apf_bias   |-----------------+     |  apf_servo                  |
+ | iref mirror, |                 |     |  string: dv and 2(1+c) dv   |
+ | code buffers |                 |     |  two-stage Miller amplifier |
+ +--------------+                 |     +---+--------------^------+---+
+                                  |      dv |          rep |      | VC
+ +------------------------------ apf_core -v---------------+------v------+
+ |  in --+--> OTA1 (1 slice) --> b --> OTA2 (2 slices on b,   ) --> out  |
+ |       |                       |           1 slice on -in  )           |
+ |       |                  R3 || C                              R4      |
+ |       +---------------------------------> -in                         |
+ |  dv --> replica (2 units, arrays) --> Rrep --> rep                    |
+ |  CM loops: b and rep sensed on gates, out on the R4 mid-point          |
+ +-----------------------------------------------------------------------+
+```
+
+OTA1 drives R3 in parallel with C (11 pF a side), so b = in/(1 + s R_M C).
+OTA2 takes 2b - in into R4, which is the all-pass. Every slice is nine unit
+cells in groups of weight 2 (always on), 1, 2 and 4; a code bit switches its
+group's tails and output sources with the same PMOS switch that every unit
+carries. The triode resistors are grouped the same way, so G R_M is a ratio of
+one unit to one unit at every code and VC stays put as the code changes.
+
+## Results
+
+Figures from the schematic (transistors, no layout yet), from
+`signoff run signoff/apf.toml` (benches ac, tran and stab at each corner, and
+30 fixed-seed mismatch samples of ac at tt). `make` prints the tt column.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the whole circuit at tt (benches ac, tran, stab) and prints the results table |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`.ci/run` installs what is missing (ngspice and make from Debian, pytest from
+PyPI) and calls `make test`.
+
+The project needs the sign-off tool `signoff` (on the machine's PATH). It
+judges every row of `signoff/apf.limits.toml`, an equal copy of the locked
+limits, at every corner. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, the one list of unmet figures and unbuilt parts.
+
+Longer records, not run by CI:
+
+| Command | What it does |
+|---|---|
+| `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, and the kit's mismatch slope from a fixed-seed sample |
+| `make plot` | `doc/figures/code_sweep.png` from the tt run of the ac bench |
+| `make review` | The review runs of `doc/design_review.rst`, recorded in `doc/review_runs.rst` |
+
+## Pins
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| vcm | input | 0.6 V common-mode reference; it carries only the mismatch of the string's sources |
+| iref | input | 10 uA reference current into the pin |
+| code0..code2 | input | f0 = 0.236 MHz (code + 2) at tt |
+| inp, inn | input | 100 mVpp differential at 0.6 V, from 1 kOhm a side |
+| outp, outn | output | drive the input of a following OTA |
+
+## Benches
+
+Every bench drives the input from 1 kOhm a side at vcm = 0.6 V, loads the
+output with a biased copy of apf_ota1 plus 50 fF a side, drives the code pins
+through 1 kOhm, and adds wire-load estimates (30 fF on b, 20 fF on out and rep,
+50 fF on VC). Each finds the code nearest 1 MHz itself at its own corner.
+
+| Bench | Figures |
+|---|---|
+| `benches/ac.sp` with `benches/ac_post.py` | f0 at every code (the -90 deg point of out over source), code_near, f0_near_mhz, flat_db (largest abs(20 log10 \|H\|) from 100 kHz to 10 MHz) and noise_nv (.noise at 1 MHz referred to the differential source) at code_near |
+| `benches/tran.sp` with `benches/tran_post.py` | power-up from 0 V with the 1 MHz tone on at code_near: settle_us, gain_db, lag_deg, thd_pct and hd2..hd9; settle_us at codes 0 and 7; idd_ua at code 7, settled, no tone |
+| `benches/stab.sp` | servo_pm_deg at every code, cmfb_pm_deg of the b, out and rep loops at codes 0 and 7, by a Tian probe between blocks |
+
+The settling band is 1 mV on VC, 1 mV on the b and out CMs averaged over one
+tone period, and 5 mV on the rep CM.
+
+Run time on one thread (tt, this machine): RUNTIMES
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | One block a file: apf_ota, apf_trires, apf_cmfb, apf_replica, apf_servo, apf_bias, apf_core, apf_top |
+| `benches/` | The three benches and their posts |
+| `python/apftools/` | Raw-file reader, response and tone measurements, gm/ID tables |
+| `tests/` | Unit tests of the measurement code; inputs in `tests/cases/` |
+| `signoff/` | `apf.toml`, the locked `apf.limits.toml` and `pending` |
+| `doc/` | Design review, design notes, review runs, gm/ID tables, figures |
+
+![code sweep](doc/figures/code_sweep.png)
+
+The plot is from the ac bench at tt on the schematic (`make plot`).
