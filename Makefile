@@ -34,8 +34,11 @@ pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 # RECORDS OUTSIDE CI
-plot:
+plot: build/typical/ac.log
 	$(PYTHON) scripts/plot_codes.py build/signoff/apf.sim.ac/spec/ac/tt doc/figures/code_sweep.png
+
+gmid:
+	$(PYTHON) -m apftools.gmid --out doc/gmid
 
 clean:
 	rm -rf build

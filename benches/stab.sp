@@ -42,7 +42,8 @@ XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219 w
 * PROBES: a is the driving block's output, b the input it feeds.
 * The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
 * injection. A loop with two integrators starts near -180 deg, which cph can
-* report as +180, so a start above +90 deg is taken one turn lower.
+* report as +180, so a start above +90 deg is taken one turn lower, and the
+* margin is given in (-180, 180] deg.
 Vps vc vc_a dc 0 ac 0
 Ips 0 vc_a dc 0 ac 0
 Vpb cmb_b cmb_a dc 0 ac 0
@@ -102,6 +103,9 @@ foreach k 0 1 2 3 4 5 6 7
   meas ac unity when loopdb=0
   meas ac phase find loopdeg at=unity
   let pm = 180+phase
+  if pm > 180
+    let pm = pm - 360
+  end
   let dcgain = loopdb[0]
   echo "* servo loop, code $k: unity at $&unity Hz, dc gain $&dcgain dB"
   echo "servo_pm_deg = $&pm"
@@ -133,6 +137,9 @@ foreach k 0 7
     meas ac unity when loopdb=0
     meas ac phase find loopdeg at=unity
     let pm = 180+phase
+    if pm > 180
+      let pm = pm - 360
+    end
     let dcgain = loopdb[0]
     echo "* CM loop $loop, code $k: unity at $&unity Hz, dc gain $&dcgain dB"
     echo "cmfb_pm_deg = $&pm"

@@ -104,3 +104,35 @@ noise power, the pair 22 %, the sources 13 % and the triodes 12 %. The mirrors
 run near gm/ID 7.5, not the 4 of the budget, because at 1.63 uA a minimum-width
 device at gm/ID 4 needs L = 5 um and its pole would fall to about 35 MHz, which
 the flatness row cannot afford. This is open.
+
+Mismatch: what is left
+----------------------
+
+After the replica fixes the 30-sample ac run still reaches 11.2 dB, with 24
+samples above 0.8 dB. Sample 7 (-2.4 dB at 100 kHz, code 2) was taken apart
+with operating points and ac runs of its own deck, changing one block at a
+time. Nothing below is in the cells yet.
+
+- The servo settled with rep 2.9 mV short of the 2dv span. Its load mirror
+  (W = 0.84 um, L = 4 um) accounts for most of it: at W = 4.2 um, L = 20 um the
+  error fell to 0.5 mV and the gain error to -1.3 dB. The two input pairs of the
+  differential-difference stage have their own tails, so any tail mismatch
+  scales the servo's target directly; a 4 um2 tail gives about 2 % of e.
+- The CM loops left b, out and rep 3 to 7 mV from vcm. Their lvt sense pairs
+  sit only 0.1 to 0.2 V above the integrator node, so the sense devices are
+  close to the linear region while the reference device is not. With
+  regular-threshold sense devices the sample came to +0.14 dB at 100 kHz and
+  -0.18 dB at 10 MHz, but the b loop's tail then keeps only 0.1 V at tt and
+  none at ss_cold, so that change needs a lower sense current density or lvt
+  integrator devices first.
+
+The b CM loop's phase rises from 2 deg at 10 Hz to 248 deg near 1 MHz in the
+stab bench at every corner, as if the open loop had a right-half-plane pole.
+The rep loop shows the same rise at tt and ff_hot. The bench first printed
+such margins as 394 to 429 deg, which passed the row by accident; it now
+prints them in (-180, 180] deg, which gives the b loop 57 to 69 deg and the
+rep loop 31 to 44 deg. The rep loop's low margin is explained by its CM
+control net, which drives the long gates of the replica sources (34 um2 each)
+from a diode of about 5 uS, a pole near 0.5 MHz. The rising phase itself is not
+understood. The tran bench settles the b and rep CMs at every corner, and the
+cmfb_pm row stays open.

@@ -122,11 +122,12 @@ foreach k 0 2 7
   echo "tail_ua_rep_code$k = $&tail"
 
   * CHORD OF Rrep
-  * A source's current counts positive into its + node, hence the signs
-  let rrep_chord = -1e-3*(v(xdut.repp)-v(xdut.repn))/i(vpr)
+  let rrep_chord = 1e-3*(v(xdut.repp)-v(xdut.repn))/i(vpr)
   echo "rrep_chord_kohm_code$k = $&rrep_chord"
 
   * SMALL-SIGNAL RESISTANCES AT 1 kHz
+  * Each series source takes its ac off the follower, so the copies are driven
+  * with -1 V differential and the signs follow
   ac lin 1 1k 1k
   let r3 = -1e-3/real(i(vp3))
   let r4 = -1e-3/real(i(vp4))
