@@ -43,7 +43,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=(
         "Reads startvc_code0.raw, startvc_code2.raw and startvc_code7.raw (real vectors "
         "vc, cm_b, cm_out and cm_rep from the release of VC at t = 0 for 30 us) and "
-        "prints when VC, the three common modes, and all four last left their bands "
+        "prints when VC and when the three common modes last left their bands "
         "around the mean of the last 4 us, and the largest excursion of each common mode "
         "from that mean."))
     parser.add_argument("folder", nargs="?",
@@ -61,7 +61,6 @@ def main(argv=None) -> int:
                                 FINAL_WINDOW) * 1e6
             modes_us = settle_time(t, modes, {name: TOLERANCES[name] for name in modes},
                                    FINAL_WINDOW) * 1e6
-            all_us = settle_time(t, signals, TOLERANCES, FINAL_WINDOW) * 1e6
         except (OSError, RawFileError, MeasurementError) as error:
             complain(f"code {code}: {error}")
             status = 1
@@ -69,7 +68,6 @@ def main(argv=None) -> int:
         show(f"vc_start_v_code{code}", float(signals["vc"][0]))
         show(f"vc_settle_us_code{code}", vc_us)
         show(f"cm_settle_us_code{code}", modes_us)
-        show(f"settle_us_code{code}", all_us)
         show(f"vc_end_v_code{code}", float(signals["vc"][-1]))
         final = t >= t[-1] - FINAL_WINDOW
         for name in ("cm_b", "cm_out", "cm_rep"):

@@ -139,14 +139,12 @@ def noise_table(noise: Figures) -> str:
 def start_table(start: Figures) -> str:
     rows = [[str(code), start.text(f"vc_start_v_code{code}", 3),
              start.text(f"vc_settle_us_code{code}", 2), start.text(f"cm_settle_us_code{code}", 2),
-             start.text(f"settle_us_code{code}", 2),
              start.text(f"vc_end_v_code{code}", 4)]
             + [start.text(f"{name}_peak_mv_code{code}", 1) for name in ("cm_b", "cm_out", "cm_rep")]
             for code in CODES]
-    return table(["Code", "VC at release (V)", "VC within 1 mV (us)",
-                  "CMs settled (us)",
-                  "All settled (us)", "VC at 30 us (V)", "Peak of b CM (mV)",
-                  "Peak of out CM (mV)", "Peak of rep CM (mV)"], rows)
+    return table(["Code", "VC at release (V)", "VC settled (us)", "CMs settled (us)",
+                  "VC at 30 us (V)", "Peak of b CM (mV)", "Peak of out CM (mV)",
+                  "Peak of rep CM (mV)"], rows)
 
 
 def main(argv=None) -> int:
