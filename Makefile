@@ -42,5 +42,13 @@ plot: build/typical/ac.log
 gmid:
 	$(PYTHON) -m apftools.gmid --out doc/gmid
 
+review:
+	@mkdir -p build/review
+	signoff sim review/review.toml op dvsweep noisetable startvc --corner tt --schematic --samples 0 -j 2 --out build/review/tt
+	signoff sim review/review.toml dvsweep --corner ss_cold --samples 0 --out build/review/ss_cold
+	signoff sim review/review.toml dvsweep --corner ff_hot --samples 0 --out build/review/ff_hot
+	$(PYTHON) review/tables.py build/review > build/review/tables.rst || (cat build/review/tables.rst; exit 1)
+	@cat build/review/tables.rst
+
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRP repp mr vc 0 apf_replica_trihalf
 XRN repn mr vc 0 apf_replica_trihalf
-XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=1.9 lmc=18
+XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=0.84 lmc=8
 
 * PROBES: a is the driving block's output, b the input it feeds.
 * The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
@@ -62,15 +62,17 @@ Cwvc vc 0 50f
 Cwrp repp 0 20f
 Cwrn repn 0 20f
 
-* LOAD: biased copy of apf_ota1 plus 50 fF a side
-XLSW lst 0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLREF lvt lvt lst vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LOAD: biased copy of apf_ota1 plus 50 fF a side, on a supply of its own
+* so that idd counts the IP alone
+Vddl vddl 0 {vdd}
+XLSW lst 0 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLREF lvt lvt lst vddl sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ILREF lvt 0 3.26u
-XLOAD vdd 0 outp outn lop lon lcmc lvt 0 0 0 apf_ota1
+XLOAD vddl 0 outp outn lop lon lcmc lvt 0 0 0 apf_ota1
 Vlop lop 0 0.6
 Vlon lon 0 0.6
-XLCSW lcs 0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLC lcmc lcmc lcs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLCSW lcs 0 vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLC lcmc lcmc lcs vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 ILC lcmc 0 1.63u
 CLp outp 0 50f
 CLn outn 0 50f

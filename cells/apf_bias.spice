@@ -8,7 +8,8 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 .subckt apf_bias vdd vss iref code0 code1 code2 vtail enb0 enb1 enb2
 * iref diode, 10 uA at 2.5 uA/um; its gate is vbn at the top level
 XNR iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* unit-tail reference, 3.26 uA through the same switch as every unit tail
+* unit-tail reference through the same switch as every unit tail: 2.9 uA at
+* tt, below 3.25 uA by W because its drain sits lower than the iref diode's
 XNT vtail iref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XSW st vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR vtail vtail st vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

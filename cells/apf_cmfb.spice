@@ -11,7 +11,7 @@
 * Cx returns to vbn, not vss: the trim gate sits near vbn in operation, so at
 * power-up cx rises with vbn and the slow integrator has little to slew.
 .subckt apf_cmfb vdd vss sensep sensen vcm cmc vtail vbn wtail=1 ltail=4 lrc=500 wmc=0.42 lmc=4
-* tail: 0.815 uA on b (a quarter of the unit-tail reference), 0.12 uA on rep
+* tail: 0.73 uA on b (a quarter of the unit-tail reference), 0.1 uA on rep
 * so that the lighter rep node crosses near 1 MHz
 XT t vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wtail} l={ltail} ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sense halves and reference, 80 um2 a side for a low CM offset
@@ -25,7 +25,8 @@ XMX cx y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1
 * (zero at 145 kHz) with 5 pF
 XRC cx cz vss sky130_fd_pr__res_high_po w=0.35 l={lrc}
 XCX cz vbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* trim and fixed parts of the source current (1.45 uA fixed, 0.18 uA trim)
+* trim and fixed parts of the source current; the fixed part from vbn is
+* close to the unit's 1.45 uA, the trim takes up the rest
 XMZ cmc cx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF cmc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.58 l=2 ad=0.17 as=0.17 pd=1.74 ps=1.74
 * copy of the output source it drives, and its switch
@@ -48,7 +49,7 @@ XMY y y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.
 XMX cx y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * integrator, 5 pF
 XCX cx vbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* trim (about 70 nA) and fixed (1.55 uA) parts of the source current
+* trim (tens of nA) and fixed parts of the source current
 XMZ cmc cx vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XMF cmc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=2 ad=0.18 as=0.18 pd=1.86 ps=1.86
 XSW sc vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

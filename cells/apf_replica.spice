@@ -45,9 +45,10 @@ XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 p
 XM4 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5 outp d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 outn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sources, unit W/L at 20 times the area
-XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=18 ad=0.55 as=0.55 pd=4.48 ps=4.48
-XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=18 ad=0.55 as=0.55 pd=4.48 ps=4.48
+* sources, unit W/L at 4 times the area; larger gates would put a pole near
+* 0.5 MHz on the CM control of the replica
+XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
 .subckt apf_replica_unit vdd vss inp inn outp outn cmc vtail
@@ -83,5 +84,5 @@ XU0 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XU1 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XRP repp mr vc vss apf_replica_trihalf
 XRN repn mr vc vss apf_replica_trihalf
-XCM vdd vss repp repn vcm cmr vtail vbn apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=1.9 lmc=18
+XCM vdd vss repp repn vcm cmr vtail vbn apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=0.84 lmc=8
 .ends

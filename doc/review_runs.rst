@@ -1,8 +1,8 @@
 Review runs
 ===========
 
-The design review (Design review, the table of findings) names runs that show
-at tt how the schematic answers its findings. They are plain ngspice decks in
+The table of findings in Design review names runs that show at tt how the
+schematic answers each finding. They are plain ngspice decks in
 ``review/`` that instantiate ``apf_top`` in the harness of the ac bench (the
 1 kOhm source and code resistors, the biased copy of apf_ota1 as load, the wire
 load estimates and the nodeset on VC). Every figure below is from the schematic
@@ -80,7 +80,7 @@ Replica XU0         2.894              2.894              2.894
 Every unit that is on carries 2.898 uA at gm/ID 11.29, in every group and at
 every code, and the replica unit carries 2.894 uA, 0.14 % less. The unit tails
 run 11 % below the 3.26 uA that apf_ota states, and the pair sits at gm/ID 11.3
-instead of 10.
+where finding 5 asks for 10.
 
 The supply current of a block is the sum of the currents that its transistors
 draw from vdd, taken from the operating point saved with every device current
@@ -118,6 +118,9 @@ design point is run first and then dv is set to 20, 30, 40, 50 and 60 mV. Each
 step prints dv, the replica's chord gain (repp - repn) / (dvp - dvn), VC and the
 gain at 100 kHz, and estimates e as (\|H(100 kHz)\| - 1) / 3.
 
+At tt
+~~~~~
+
 =========================  ======  ======  ======  ======  ======  ======
 Quantity                   Design  Step 1  Step 2  Step 3  Step 4  Step 5
 =========================  ======  ======  ======  ======  ======  ======
@@ -128,6 +131,9 @@ VC (V)                     1.4158  1.4118  1.4161  1.4214  1.4276  1.4345
 Gain at 100 kHz (dB)       -0.028  0.397   -0.065  -0.634  -1.294  -2.019
 e (%)                      -0.11   1.56    -0.25   -2.35   -4.61   -6.91
 =========================  ======  ======  ======  ======  ======  ======
+
+At ss_cold
+~~~~~~~~~~
 
 =========================  ======  ======  ======  ======  ======  ======
 Quantity                   Design  Step 1  Step 2  Step 3  Step 4  Step 5
@@ -140,6 +146,9 @@ Gain at 100 kHz (dB)       0.240   0.611   0.048   -0.636  -1.409  -2.234
 e (%)                      0.93    2.43    0.18    -2.35   -4.99   -7.56
 =========================  ======  ======  ======  ======  ======  ======
 
+At ff_hot
+~~~~~~~~~
+
 =========================  ======  ======  ======  ======  ======  ======
 Quantity                   Design  Step 1  Step 2  Step 3  Step 4  Step 5
 =========================  ======  ======  ======  ======  ======  ======
@@ -151,15 +160,19 @@ Gain at 100 kHz (dB)       0.036   0.536   0.055   -0.493  -1.117  -1.804
 e (%)                      0.14    2.12    0.21    -1.84   -4.02   -6.25
 =========================  ======  ======  ======  ======  ======  ======
 
+Summary
+~~~~~~~
+
 We note the following.
 
 - The servo holds the chord gain between 1.957 and 1.978 over every step and
-  corner, while e falls by about 0.23 % per mV of dv at every corner.
+  corner, while e falls by 0.21 to 0.25 % per mV of dv.
 - At the design's own dv (29.3 mV at tt, 26.8 mV at ss_cold, 30.4 mV at ff_hot)
-  e is -0.11 %, +0.93 % and +0.14 %. Most of the corner spread of e at the
-  design point comes from dv itself, which follows the string current.
-- At a fixed dv the spread of e over the three corners is 0.46 % at 30 mV,
-  0.51 % at 40 mV, 0.97 % at 50 mV and 1.31 % at 60 mV.
+  e is -0.11 %, +0.93 % and +0.14 %. That spread of 1.04 % is more than twice
+  the spread at a fixed dv of 30 mV, because dv follows the string current from
+  corner to corner.
+- At a fixed dv the spread of e over the three corners is 0.87 % at 20 mV,
+  0.46 % at 30 mV, 0.51 % at 40 mV, 0.97 % at 50 mV and 1.31 % at 60 mV.
 
 Noise by device group
 ---------------------
@@ -206,19 +219,19 @@ Release from VC at VDD
 Bench ``startvc`` (finding 9) starts from an operating point with the supplies
 at their dc values and VC held at VDD by ``.ic``, releases VC at t = 0 and runs
 30 us with no tone at codes 0, 2 and 7. ``review/startvc_post.py`` takes the
-mean of the last 4 us as the final value and reports when VC last left a band
-of 1 mV around it. It also reports the same time for VC together with the
-three CMs (1 mV on b and out, 5 mV on rep) and the largest excursion of each CM
+mean of the last 4 us of each signal as its final value. It reports when VC
+last left a band of 1 mV around its final value, when the three CMs last left
+theirs (1 mV on b and out, 5 mV on rep), and the largest excursion of each CM
 from its final value.
 
-====  =================  ===================  =======================  ===============  =================  ===================  ===================
-Code  VC at release (V)  VC within 1 mV (us)  VC and CMs settled (us)  VC at 30 us (V)  Peak of b CM (mV)  Peak of out CM (mV)  Peak of rep CM (mV)
-====  =================  ===================  =======================  ===============  =================  ===================  ===================
-0     1.800              6.78                 6.78                     1.4158           -0.3               -31.8                -156.6
-2     1.800              6.76                 6.76                     1.4158           -0.7               -44.7                -156.4
-7     1.800              6.72                 6.72                     1.4158           -1.4               -58.0                -155.4
-====  =================  ===================  =======================  ===============  =================  ===================  ===================
+====  =================  ===============  ================  ===============  =================  ===================  ===================
+Code  VC at release (V)  VC settled (us)  CMs settled (us)  VC at 30 us (V)  Peak of b CM (mV)  Peak of out CM (mV)  Peak of rep CM (mV)
+====  =================  ===============  ================  ===============  =================  ===================  ===================
+0     1.800              6.78             3.00              1.4158           -0.3               -31.8                -156.6
+2     1.800              6.76             3.00              1.4158           -0.7               -44.7                -156.4
+7     1.800              6.72             3.30              1.4158           -1.4               -58.0                -155.4
+====  =================  ===============  ================  ===============  =================  ===================  ===================
 
 VC returns from 1.8 V to 1.4158 V and stays within 1 mV after 6.7 to 6.8 us at
-every code, and the CMs settle earlier. At the release rep falls 156 mV below
-its final value and out up to 58 mV, for a fraction of a microsecond.
+every code. At the release rep falls 156 mV below its final value and out up to
+58 mV, and the CMs are back in their bands after 3.0 to 3.3 us.
