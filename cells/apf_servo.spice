@@ -4,17 +4,18 @@
 * STRING
 * Matched sources feed the string, so vcm carries only their mismatch.
 * dv = 2 Ra I = 29 mV at tt. The 2dv taps sit 2(1 + c) dv apart, with Rb
-* shorter than Ra: c = -2 % folds the chord compression at dv and the replica
-* array's gm against the unit at tt into one fixed ratio.
+* shorter than Ra. c = -1 % is one fixed ratio that folds the chord
+* compression at dv and the replica array's gm against the unit; it is set
+* between the low-frequency gain at ss_cold and the 10 MHz droop at ff_hot.
 XIS s2p vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.35 l=9.55
-XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.35 l=9.55
+XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.35 l=9.8
 XRA1 dvp sa1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRA2 sa1 vcm vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRA3 vcm sa2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRA4 sa2 dvn vss sky130_fd_pr__res_high_po w=0.35 l=10
-XRB3 dvn sb2 vss sky130_fd_pr__res_high_po w=0.35 l=9.55
-XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.35 l=9.55
+XRB3 dvn sb2 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.35 l=9.8
 XIK s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPUT STAGE

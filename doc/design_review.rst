@@ -101,7 +101,7 @@ under mismatch, low costs margin only.
    * - 13
      - The servo holds the chord gain, not the small-signal gain
      - medium
-     - String ratio 2(1 + c) with c = -2.5 %, which also folds the replica's
+     - String ratio 2(1 + c) with c = -1 %, which also folds the replica's
        tracking against the unit at tt
      - ``make review`` sweep of e against dv; ac.flat_db in CI
    * - 14
