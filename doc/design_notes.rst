@@ -98,12 +98,14 @@ loop.
 Noise above the limit
 ---------------------
 
-ac.noise_nv reads 104 nV/rtHz at tt against 90. The per-device .noise table at
-1 MHz and code 2 gives the NMOS diodes and mirror outputs 53 % of the output
-noise power, the pair 22 %, the sources 13 % and the triodes 12 %. The mirrors
-run near gm/ID 7.5, not the 4 of the budget, because at 1.63 uA a minimum-width
-device at gm/ID 4 needs L = 5 um and its pole would fall to about 35 MHz, which
-the flatness row cannot afford. This is open.
+ac.noise_nv reads 103 nV/rtHz at tt against 90. The per-device .noise table at
+1 MHz and code 2 (bench noisetable of ``make review``) gives the NMOS diodes and
+mirror outputs 61 % of the output noise power, the pair 20 %, the triodes 13 %
+and the sources 6 %. The mirrors run near gm/ID 8, not the 4 of the budget,
+because at 1.45 uA a minimum-width device at gm/ID 4 needs L = 5 um and its
+pole would fall to about 35 MHz (hand estimate), which the flatness row cannot
+afford. Moving the bench load to its own supply showed that the IP draws
+232 uA at code 7, so there is room for more unit current. This is open.
 
 Mismatch: what is left
 ----------------------
@@ -136,3 +138,11 @@ control net, which drives the long gates of the replica sources (34 um2 each)
 from a diode of about 5 uS, a pole near 0.5 MHz. The rising phase itself is not
 understood. The tran bench settles the b and rep CMs at every corner, and the
 cmfb_pm row stays open.
+
+Supply current counted the bench load
+-------------------------------------
+
+tran.idd_ua read 295 uA at code 7 against 300, because the biased copy of
+apf_ota1 that loads the output drew its 63 uA from the same supply (found by
+the supply-by-block table of ``make review``). The load now has a supply of its
+own in every bench, and the IP draws 232 uA at code 7 at tt.

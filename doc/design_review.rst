@@ -58,15 +58,16 @@ under mismatch, low costs margin only.
    * - 6
      - Noise 87 nV/rtHz at tt and 100 at ff_hot with the planned mirrors
      - high
-     - 1:1 mirrors, per-device noise counted. The mirrors run at gm/ID 7.5,
+     - 1:1 mirrors, per-device noise counted. The mirrors run at gm/ID 8,
        not 4, to keep their pole above 100 MHz; the row is missed
      - ac.noise_nv in CI; per-device .noise table grouped in
        ``make review``. Pending
    * - 7
      - Parasitic poles: out pole at 33 MHz at ff_hot, slice poles at 40 MHz
      - medium
-     - Out load budget and mirror poles of 150 MHz or more in the plan; the
-       first cut has mirror poles near 150 MHz and an out load near 280 fF
+     - Out load budget and mirror poles of 150 MHz or more in the plan. The
+       first cut's out load is near 280 fF by a hand estimate; flat_db at
+       ff_hot is met with little margin
      - ac at ff_hot in CI (gain_10mhz_db printed). Corner part next step
    * - 8
      - Triode mismatch with R4 capped by its load on out; 0.91 dB median worst
@@ -128,7 +129,8 @@ under mismatch, low costs margin only.
      - medium
      - No feed-forward capacitor is used. The out load (next stage and wiring)
        must be within 165 fF before layout, else R_M is lowered by raising C
-       and g. The first cut misses this (about 280 fF with the apf_ota1 load)
+       and g. The first cut misses this (about 280 fF with the apf_ota1 load,
+       a hand estimate, not a simulated figure)
      - ac at ff_hot in CI; layout step. Pending with the flatness row
    * - R3
      - flat_db read as peak gain passes any droop
