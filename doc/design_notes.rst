@@ -110,8 +110,9 @@ afford. Moving the bench load to its own supply showed that the IP draws
 Mismatch: what is left
 ----------------------
 
-After the replica fixes the 30-sample ac run still reaches 11.2 dB, with 24
-samples above 0.8 dB. Sample 7 (-2.4 dB at 100 kHz, code 2) was taken apart
+After the replica fixes the 30-sample ac run still reached 11.2 dB, with 24
+samples above 0.8 dB; with the later servo load mirror and replica sources it
+reaches 12.1 dB, with 18 samples above 0.8 dB (``signoff run`` of the CI). Sample 7 (-2.4 dB at 100 kHz, code 2) was taken apart
 with operating points and ac runs of its own deck, changing one block at a
 time. Nothing below is in the cells yet.
 
@@ -133,11 +134,13 @@ stab bench at every corner, as if the open loop had a right-half-plane pole.
 The rep loop shows the same rise at tt and ff_hot. The bench first printed
 such margins as 394 to 429 deg, which passed the row by accident; it now
 prints them in (-180, 180] deg, which gives the b loop 57 to 69 deg and the
-rep loop 31 to 44 deg. The rep loop's low margin is explained by its CM
-control net, which drives the long gates of the replica sources (34 um2 each)
-from a diode of about 5 uS, a pole near 0.5 MHz. The rising phase itself is not
-understood. The tran bench settles the b and rep CMs at every corner, and the
-cmfb_pm row stays open.
+rep loop 31 to 44 deg. The rep loop's low margin came from its CM control
+net, which drove the long gates of the replica sources (34 um2 each) from a
+diode of about 5 uS, a pole near 0.5 MHz. Fix: replica sources of W = 0.84 um,
+L = 8 um and a loop mirror of the same size. The CI run now gives the rep loop
+62.1 deg at tt, 65.5 at ss_cold and 54.8 at ff_hot (code 0; 58.7 at code 7),
+and the b loop 56.4 to 68.7 deg. The ff_hot rep loop misses 55 deg by 0.2 deg
+and the cmfb_pm row stays open. The rising phase itself is not understood.
 
 Supply current counted the bench load
 -------------------------------------

@@ -39,27 +39,27 @@ Quantity                     Code 0  Code 2  Code 7
 ===========================  ======  ======  ======
 CM of b minus vcm (mV)       0.33    0.33    0.33
 CM of out minus vcm (mV)     -1.27   -1.27   -1.27
-CM of rep minus vcm (mV)     5.55    5.55    5.55
+CM of rep minus vcm (mV)     5.69    5.69    5.69
 R3 mid-point minus vcm (mV)  0.33    0.33    0.33
 R4 mid-point minus vcm (mV)  -1.27   -1.27   -1.27
-VC (V)                       1.4158  1.4158  1.4158
+VC (V)                       1.4137  1.4137  1.4137
 dv (mV)                      29.27   29.27   29.27
-rep differential (mV)        57.34   57.34   57.34
-R3, small-signal (kOhm)      65.06   32.53   14.46
-R4, small-signal (kOhm)      64.56   32.28   14.35
-Rrep, small-signal (kOhm)    132.75  132.75  132.75
-Rrep, chord (kOhm)           133.13  133.13  133.13
-(k + 2) R3 / Rrep            0.9803  0.9803  0.9803
-(k + 2) R4 / Rrep            0.9727  0.9727  0.9727
+rep differential (mV)        57.91   57.91   57.91
+R3, small-signal (kOhm)      65.63   32.81   14.58
+R4, small-signal (kOhm)      65.12   32.56   14.47
+Rrep, small-signal (kOhm)    134.00  134.00  134.00
+Rrep, chord (kOhm)           134.39  134.39  134.39
+(k + 2) R3 / Rrep            0.9795  0.9795  0.9795
+(k + 2) R4 / Rrep            0.9719  0.9719  0.9719
 ===========================  ======  ======  ======
 
 We note the following at tt.
 
-- b and out sit within 1.3 mV of vcm and rep 5.55 mV above it, at every code.
+- b and out sit within 1.3 mV of vcm and rep 5.69 mV above it, at every code.
   The three CM loops do not share one offset.
 - VC, dv and the replica output do not move with the code, because the replica
   and the servo do not see it.
-- (k + 2) R3 / Rrep is 0.980 and (k + 2) R4 / Rrep is 0.973 at every code. R4
+- (k + 2) R3 / Rrep is 0.9795 and (k + 2) R4 / Rrep is 0.9719 at every code. R4
   is 0.8 % below R3, in line with out sitting 1.6 mV below b.
 - dv is 29.3 mV, not the 36 mV that the string in apf_servo is drawn for.
 
@@ -85,8 +85,8 @@ where finding 5 asks for 10.
 The supply current of a block is the sum of the currents that its transistors
 draw from vdd, taken from the operating point saved with every device current
 and the flattened netlist (``review/op_post.py``). The post fails if the blocks
-miss i(vdd) by more than 0.1 %. The bench load draws from the same supply, so
-it has its own row. Iref comes from its own source and is not in i(vdd).
+miss i(vdd) by more than 0.1 %. The bench load has a supply of its own; its
+row reads zero and shows that none of its current reaches vdd. Iref comes from its own source and is not in i(vdd).
 
 ===============================  ===========  ===========  ===========
 Block                            Code 0 (uA)  Code 2 (uA)  Code 7 (uA)
@@ -99,13 +99,13 @@ out CM loop                      1.50         1.50         1.50
 rep CM loop                      1.53         1.53         1.53
 Servo and string                 3.99         3.99         3.99
 Bias and code buffers            2.91         2.91         2.91
-Bench load (copy of apf_ota1)    63.41        63.41        63.41
+Bench load (copy of apf_ota1)    0.00         0.00         0.00
 Design (all but the bench load)  69.94        116.12       231.58
-Total i(vdd)                     133.35       179.54       294.99
+Total i(vdd)                     69.94        116.12       231.58
 ===============================  ===========  ===========  ===========
 
-At code 7 the design draws 231.6 uA and the bench load 63.4 uA, 295.0 uA in
-all. OTA2 draws three times OTA1 at every code, as its three slices require.
+At code 7 the design draws 231.6 uA, all of i(vdd). OTA2 draws three times
+OTA1 at every code, as its three slices require.
 
 String voltage sweep
 --------------------
@@ -126,10 +126,10 @@ Quantity                   Design  Step 1  Step 2  Step 3  Step 4  Step 5
 =========================  ======  ======  ======  ======  ======  ======
 Extra string current (uA)  0.000   -0.213  0.017   0.246   0.475   0.705
 dv (mV)                    29.27   20.00   30.00   40.00   50.00   60.00
-Replica chord gain         1.9588  1.9619  1.9586  1.9575  1.9574  1.9582
-VC (V)                     1.4158  1.4118  1.4161  1.4214  1.4276  1.4345
-Gain at 100 kHz (dB)       -0.028  0.397   -0.065  -0.634  -1.294  -2.019
-e (%)                      -0.11   1.56    -0.25   -2.35   -4.61   -6.91
+Replica chord gain         1.9783  1.9767  1.9784  1.9795  1.9805  1.9817
+VC (V)                     1.4137  1.4102  1.4141  1.4193  1.4255  1.4325
+Gain at 100 kHz (dB)       0.190   0.565   0.155   -0.404  -1.070  -1.811
+e (%)                      0.74    2.24    0.60    -1.51   -3.86   -6.27
 =========================  ======  ======  ======  ======  ======  ======
 
 At ss_cold
@@ -140,10 +140,10 @@ Quantity                   Design  Step 1  Step 2  Step 3  Step 4  Step 5
 =========================  ======  ======  ======  ======  ======  ======
 Extra string current (uA)  0.000   -0.146  0.068   0.282   0.496   0.710
 dv (mV)                    26.83   20.00   30.00   40.00   50.00   60.00
-Replica chord gain         1.9601  1.9621  1.9598  1.9603  1.9630  1.9680
-VC (V)                     1.4536  1.4506  1.4551  1.4605  1.4667  1.4734
-Gain at 100 kHz (dB)       0.240   0.611   0.048   -0.636  -1.409  -2.234
-e (%)                      0.93    2.43    0.18    -2.35   -4.99   -7.56
+Replica chord gain         1.9763  1.9742  1.9771  1.9796  1.9828  1.9874
+VC (V)                     1.4522  1.4496  1.4536  1.4590  1.4653  1.4722
+Gain at 100 kHz (dB)       0.415   0.745   0.231   -0.447  -1.234  -2.084
+e (%)                      1.63    2.99    0.90    -1.67   -4.42   -7.11
 =========================  ======  ======  ======  ======  ======  ======
 
 At ff_hot
@@ -154,10 +154,10 @@ Quantity                   Design  Step 1  Step 2  Step 3  Step 4  Step 5
 =========================  ======  ======  ======  ======  ======  ======
 Extra string current (uA)  0.000   -0.261  -0.009  0.242   0.494   0.746
 dv (mV)                    30.37   20.00   30.00   40.00   50.00   60.00
-Replica chord gain         1.9688  1.9780  1.9690  1.9643  1.9614  1.9594
-VC (V)                     1.3667  1.3618  1.3665  1.3719  1.3781  1.3850
-Gain at 100 kHz (dB)       0.036   0.536   0.055   -0.493  -1.117  -1.804
-e (%)                      0.14    2.12    0.21    -1.84   -4.02   -6.25
+Replica chord gain         1.9787  1.9775  1.9787  1.9789  1.9788  1.9784
+VC (V)                     1.3656  1.3620  1.3655  1.3704  1.3764  1.3832
+Gain at 100 kHz (dB)       0.141   0.514   0.158   -0.339  -0.943  -1.626
+e (%)                      0.55    2.03    0.61    -1.28   -3.43   -5.69
 =========================  ======  ======  ======  ======  ======  ======
 
 Summary
@@ -165,14 +165,16 @@ Summary
 
 We note the following.
 
-- The servo holds the chord gain between 1.957 and 1.978 over every step and
-  corner, while e falls by 0.21 to 0.25 % per mV of dv.
+- The servo holds the chord gain between 1.974 and 1.987 over every step and
+  corner, while e falls by 0.19 to 0.25 % per mV of dv.
 - At the design's own dv (29.3 mV at tt, 26.8 mV at ss_cold, 30.4 mV at ff_hot)
-  e is -0.11 %, +0.93 % and +0.14 %. That spread of 1.04 % is more than twice
-  the spread at a fixed dv of 30 mV, because dv follows the string current from
-  corner to corner.
-- At a fixed dv the spread of e over the three corners is 0.87 % at 20 mV,
-  0.46 % at 30 mV, 0.51 % at 40 mV, 0.97 % at 50 mV and 1.31 % at 60 mV.
+  e is +0.74 %, +1.63 % and +0.55 %. That spread of 1.08 % is more than three
+  times the spread at a fixed dv of 30 mV, because dv follows the string
+  current from corner to corner.
+- At a fixed dv the spread of e over the three corners is 0.96 % at 20 mV,
+  0.30 % at 30 mV, 0.39 % at 40 mV, 0.99 % at 50 mV and 1.42 % at 60 mV.
+- The string ratio (c = -1 %) is set so that flat_db is shared between
+  ss_cold, where e is largest, and ff_hot, where the out pole droops most.
 
 Noise by device group
 ---------------------
@@ -191,25 +193,25 @@ with both switches. The triode groups contain their gate drivers.
 =================  =========================  ========================
 Group              Share of output power (%)  Input-referred (nV/rtHz)
 =================  =========================  ========================
-Input pair         19.86                      46.03
-NMOS diode         29.19                      55.80
-Mirror output      31.65                      58.11
-Output source      6.31                       25.95
+Input pair         19.88                      45.72
+NMOS diode         29.21                      55.43
+Mirror output      31.68                      57.72
+Output source      6.32                       25.77
 Tail and switch    0.00                       0.00
-Triodes R3         8.39                       29.91
-Triodes R4         4.28                       21.37
+Triodes R3         8.36                       29.66
+Triodes R4         4.23                       21.10
 CM loops           0.00                       0.01
 Replica and servo  0.00                       0.00
 Bias               0.00                       0.00
-Source resistors   0.31                       5.76
+Source resistors   0.32                       5.76
 Load               0.00                       0.00
 Other (code pins)  0.00                       0.00
-Total              100.00                     103.28
+Total              100.00                     102.56
 =================  =========================  ========================
 
-The total is 103.3 nV/rtHz against the 90 nV/rtHz of the specification. The
-NMOS diodes and mirror outputs give 60.8 % of the output noise power, the pair
-19.9 %, the triodes 12.7 % and the output sources 6.3 %. The tails, the CM
+The total is 102.6 nV/rtHz against the 90 nV/rtHz of the specification. The
+NMOS diodes and mirror outputs give 60.9 % of the output noise power, the pair
+19.9 %, the triodes 12.6 % and the output sources 6.3 %. The tails, the CM
 loops, the replica, the servo and the bias reach the differential output only
 as a common mode or through VC, so their share reads zero in .noise.
 
@@ -227,11 +229,11 @@ from its final value.
 ====  =================  ===============  ================  ===============  =================  ===================  ===================
 Code  VC at release (V)  VC settled (us)  CMs settled (us)  VC at 30 us (V)  Peak of b CM (mV)  Peak of out CM (mV)  Peak of rep CM (mV)
 ====  =================  ===============  ================  ===============  =================  ===================  ===================
-0     1.800              6.78             3.00              1.4158           -0.3               -31.8                -156.6
-2     1.800              6.76             3.00              1.4158           -0.7               -44.7                -156.4
-7     1.800              6.72             3.30              1.4158           -1.4               -58.0                -155.4
+0     1.800              6.63             3.43              1.4137           -0.3               -31.7                -154.7
+2     1.800              6.61             3.47              1.4137           -0.7               -44.7                -154.4
+7     1.800              6.58             3.69              1.4137           -1.4               -58.3                -152.2
 ====  =================  ===============  ================  ===============  =================  ===================  ===================
 
-VC returns from 1.8 V to 1.4158 V and stays within 1 mV after 6.7 to 6.8 us at
-every code. At the release rep falls 156 mV below its final value and out up to
-58 mV, and the CMs are back in their bands after 3.0 to 3.3 us.
+VC returns from 1.8 V to 1.4137 V and stays within 1 mV after 6.6 us at every
+code. At the release rep falls up to 155 mV below its final value and out up to
+58 mV, and the CMs are back in their bands after 3.4 to 3.7 us.

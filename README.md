@@ -51,20 +51,20 @@ Figures from the schematic (transistors, no layout yet), from
 | f0_nearest | ac.f0_near_mhz | 0.85 to 1.15 MHz | 0.950 | 0.921 | 0.970 | met |
 | f0_code0 | ac.f0_code0_mhz | at most 0.5 MHz, tt | 0.479 | | | met |
 | f0_code7 | ac.f0_code7_mhz | at least 2 MHz, tt | 2.089 | | | met |
-| flatness | ac.flat_db | at most 0.5 dB | 0.207 | 0.240 | 0.491 | met |
-| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | 0.30 to 11.16 | | | missed, pending |
-| noise | ac.noise_nv | at most 90 nV/rtHz | 103.3 | 84.1 | 121.4 | missed, pending |
-| thd | tran.thd_pct | at most 1 % | 0.99 | 1.64 | 0.68 | missed at ss_cold, pending |
-| function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | -0.19 | | | met |
+| flatness | ac.flat_db | at most 0.5 dB | 0.190 | 0.415 | 0.457 | met |
+| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | 0.11 to 12.12 | | | missed (18 of 30), pending |
+| noise | ac.noise_nv | at most 90 nV/rtHz | 102.6 | 83.6 | 121.0 | missed, pending |
+| thd | tran.thd_pct | at most 1 % | 0.98 | 1.65 | 0.67 | missed at ss_cold, pending |
+| function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | -0.05 | | | met |
 | function_lag_tt | tran.lag_deg | 82 to 99.3 deg, tt | 93.3 | | | met |
-| function_gain | tran.gain_db | -0.5 to 0.5 dB | -0.19 | -0.04 | -0.27 | met |
+| function_gain | tran.gain_db | -0.5 to 0.5 dB | -0.05 | 0.07 | -0.20 | met |
 | function_lag | tran.lag_deg | 82 to 99.3 deg | 93.3 | 95.2 | 92.0 | met |
-| servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 76.9 | 78.2 | 72.3 | met |
-| cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 34.9 | 41.1 | 30.6 | missed (rep loop), pending |
-| settling | tran.settle_us, worst of three | at most 20 us | 14.7 | 16.2 | 22.1 | missed at ff_hot, pending |
-| supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 295.0 | | | met |
+| servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 74.0 | 75.7 | 69.6 | met |
+| cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 62.1 | 62.3 | 54.8 | missed at ff_hot (rep loop, code 0), pending |
+| settling | tran.settle_us, worst of three | at most 20 us | 15.1 | 16.7 | 23.2 | missed at ff_hot, pending |
+| supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 231.6 | | | met |
 
-Stretch rows: flatness 0.207 / 0.240 / 0.491 dB against 0.25 dB, noise against
+Stretch rows: flatness 0.190 / 0.415 / 0.457 dB against 0.25 dB, noise against
 60 nV/rtHz, both printed by the same run. The rows of the Verilog-A model, the
 control logic and its flow have no bench yet and stand in `signoff/pending`
 with the layout, the planted faults and the datasheet.
@@ -92,7 +92,7 @@ Longer records, not run by CI:
 | Command | What it does |
 |---|---|
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, and the kit's mismatch slope from a fixed-seed sample |
-| `make plot` | `doc/figures/code_sweep.png` from the tt run of the ac bench |
+| `make plot` | `doc/figures/code_sweep.png` from the tt run of the ac bench (needs matplotlib, which `.ci/run` does not install) |
 | `make review` | The review runs of `doc/design_review.rst`, recorded in `doc/review_runs.rst` |
 
 ## Pins
@@ -124,8 +124,8 @@ tone period, and 5 mV on the rep CM.
 
 Run time on one thread at tt, measured with `signoff sim` on this machine:
 ac 73 s, tran 80 to 90 s, stab about 70 s (ss_cold runs take two to three
-times as long). The whole `make test` took 12.7 minutes of wall time on 8
-cores, most of it the 30 mismatch samples of ac.
+times as long). The last `.ci/run` on a clean clone took 7.9 minutes of wall
+time on 8 cores (56 CPU minutes), most of it the 30 mismatch samples of ac.
 
 ## Files
 
