@@ -12,7 +12,8 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from apftools import (MeasurementError, RawFileError, f0_from_response,  # noqa: E402
-                      flatness_db, gain_db_at, nearest_code, noise_at, read_raw)
+                      flatness_db, gain_db_at, nearest_code, noise_at, read_raw,
+                      show)
 
 CODES = range(8)
 TARGET_HZ = 1e6
@@ -22,14 +23,6 @@ BAND_HZ = (100e3, 10e6)
 
 def complain(message: str) -> None:
     print(f"ac_post: {message}", file=sys.stderr)
-
-
-def show(name: str, value) -> None:
-    if isinstance(value, int):
-        print(f"{name} = {value}")
-        return
-    # Round off residues such as 1e-16 dB, which would read as a figure missing its prefix
-    print(f"{name} = {round(value, 6) + 0.0:.6g}")
 
 
 def sweep(path: Path, name: str, is_complex: bool):

@@ -10,7 +10,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from apftools import (MeasurementError, RawFileError, Window, gain_lag,  # noqa: E402
-                      harmonic_table, read_raw, settle_time, thd_pct)
+                      harmonic_table, read_raw, settle_time, show, thd_pct)
 
 TONE_HZ = 1e6
 TONE_PERIODS = 8
@@ -25,14 +25,6 @@ AVERAGE_PERIODS = {"cm_b": 1 / TONE_HZ, "cm_out": 1 / TONE_HZ}  # the tone rides
 
 def complain(message: str) -> None:
     print(f"tran_post: {message}", file=sys.stderr)
-
-
-def show(name: str, value) -> None:
-    if isinstance(value, int):
-        print(f"{name} = {value}")
-        return
-    # Round off residues such as 1e-16 dB, which would read as a figure missing its prefix
-    print(f"{name} = {round(value, 6) + 0.0:.6g}")
 
 
 def record(path: Path, names):

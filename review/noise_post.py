@@ -10,7 +10,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from apftools import RawFileError, read_raw  # noqa: E402
+from apftools import RawFileError, read_raw, show  # noqa: E402
 
 RAW = "noise_devices.raw"
 
@@ -39,10 +39,6 @@ RESISTOR_PART = re.compile(r"onoise_.+_(1overf|thermal)$")
 
 def complain(message: str) -> None:
     print(f"noise_post: {message}", file=sys.stderr)
-
-
-def show(name: str, value: float) -> None:
-    print(f"{name} = {round(value, 6) + 0.0:.6g}")
 
 
 def group_of(path: str) -> str:

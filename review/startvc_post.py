@@ -8,7 +8,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from apftools import MeasurementError, RawFileError, read_raw, settle_time  # noqa: E402
+from apftools import MeasurementError, RawFileError, read_raw, settle_time, show  # noqa: E402
 
 CODES = (0, 2, 7)
 FINAL_WINDOW = 4e-6
@@ -18,10 +18,6 @@ TOLERANCES = {"vc": 1e-3, "cm_b": 1e-3, "cm_out": 1e-3, "cm_rep": 5e-3}
 
 def complain(message: str) -> None:
     print(f"startvc_post: {message}", file=sys.stderr)
-
-
-def show(name: str, value: float) -> None:
-    print(f"{name} = {round(value, 6) + 0.0:.6g}")
 
 
 def record(path: Path):
