@@ -124,8 +124,9 @@ tone period, and 5 mV on the rep CM.
 
 Run time on one thread at tt, measured with `signoff sim` on this machine:
 ac 73 s, tran 80 to 90 s, stab about 70 s (ss_cold runs take two to three
-times as long). The last `.ci/run` on a clean clone took 7.9 minutes of wall
-time on 8 cores (56 CPU minutes), most of it the 30 mismatch samples of ac.
+times as long). Two `.ci/run`s on clean clones of the same circuit took 7.9 and
+14.7 minutes of wall time on 8 cores (56 and 102 CPU minutes; the machine's
+load differed), most of it the 30 mismatch samples of ac.
 
 ## Files
 
