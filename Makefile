@@ -6,19 +6,21 @@ BENCHES := ac tran stab
 export PYTHONPATH := $(CURDIR)/python
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all typical test unit signoff pending plot gmid review clean
+.PHONY: all typical test unit signoff pending plot gmid review crossings clean
 
 # WHOLE CIRCUIT AT TYPICAL
+# signoff sim exits non-zero on a missed row too, so its own table decides;
+# a row that a bench left without a figure fails the target
 all: typical
 
-typical: $(BENCHES:%=build/typical/%.log)
-	@$(PYTHON) scripts/results.py $(BENCHES) -- $(BENCHES:%=build/signoff/apf.sim.%/spec/values.csv)
+typical: build/typical/spec/table.md
+	@cat $<
+	@! grep -q "not measured" $< || { echo "make: a bench left a row without a figure, see build/typical.log"; exit 1; }
 
-# signoff sim exits non-zero on a missed row too; results.py fails instead
-# when a bench left a row without a figure
-build/typical/%.log: cells/*.spice benches/%.sp
-	@mkdir -p $(@D)
-	signoff sim $(CONFIG) $* --corner tt --samples 0 > $@ 2>&1 || true
+build/typical/spec/table.md: cells/*.spice $(BENCHES:%=benches/%.sp) benches/*.py
+	@mkdir -p build
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j 3 --out build/typical > build/typical.log 2>&1 || true
+	@test -f $@ || { cat build/typical.log; exit 1; }
 
 # TESTS AND SIGN-OFF
 test: unit signoff pending
@@ -36,8 +38,8 @@ pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 # RECORDS OUTSIDE CI
-plot: build/typical/ac.log
-	$(PYTHON) scripts/plot_codes.py build/signoff/apf.sim.ac/spec/ac/tt doc/figures/code_sweep.png
+plot: build/typical/spec/table.md
+	$(PYTHON) scripts/plot_codes.py build/typical/spec/ac/tt doc/figures/code_sweep.png
 
 gmid:
 	$(PYTHON) -m apftools.gmid --out doc/gmid
@@ -49,6 +51,17 @@ review:
 	signoff sim review/review.toml dvsweep --corner ff_hot --samples 0 --out build/review/ff_hot
 	$(PYTHON) review/tables.py build/review > build/review/tables.rst || (cat build/review/tables.rst; exit 1)
 	@cat build/review/tables.rst
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# One run folder a corner, so that `make -j2 crossings` runs two at a time
+CROSSINGS := ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf fs tt_cold_1v71 tt_hot_1v71
+
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+	$(PYTHON) review/crossings_table.py review/crossings.toml build/crossings doc/crossings.rst
+
+build/crossings/%.log: cells/*.spice $(BENCHES:%=benches/%.sp) review/crossings.toml
+	@mkdir -p $(@D)
+	signoff sim review/crossings.toml $(BENCHES) --corner $* --samples 0 -j 3 --out build/crossings/$* > $@ 2>&1 || true
 
 clean:
 	rm -rf build

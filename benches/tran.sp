@@ -56,20 +56,32 @@ CLn outn 0 50f
 set num_threads=1
 
 * CODE NEAREST 1 MHz, from a short ac sweep of every code
-let best = 0
+* The sweep spans every f0 that a corner can give (f_u scaled by 0.4 to 1.6).
+* A code whose phase never reaches -90 deg in it is no candidate, and when no
+* code is, the run stops here and the post reports it.
+let best = -1
 let bestdiff = 1e12
 foreach k 0 1 2 3 4 5 6 7
   alterparam code=$k
   reset
-  ac dec 20 200k 5meg
+  ac dec 20 50k 20meg
   let phase = cph((v(outp)-v(outn))/(v(sp)-v(sn)))
-  meas ac fnull when phase=-1.5707963
-  let diff = abs(fnull-1e6)
-  if diff < bestdiff
-    let bestdiff = diff
-    let best = $k
+  if (vecmin(phase) < -1.5707963) & (vecmax(phase) > -1.5707963)
+    meas ac fnull when phase=-1.5707963
+    let diff = abs(fnull-1e6)
+    if diff < bestdiff
+      let bestdiff = diff
+      let best = $k
+    end
+  else
+    echo "* code $k: no -90 deg point between 50 kHz and 20 MHz"
   end
   destroy all
+end
+if best < 0
+  echo none > code_near.txt
+  echo "tran: no code has its -90 deg point between 50 kHz and 20 MHz"
+  quit
 end
 set near = "$&best"
 echo "code_near = $near"

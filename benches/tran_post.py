@@ -59,6 +59,9 @@ def read_code(path: Path) -> int:
         text = path.read_text().strip()
     except OSError as error:
         raise MeasurementError(f"{path}: cannot open ({error.strerror})") from None
+    if text == "none":
+        raise MeasurementError(
+            f"{path}: no code has its -90 deg point within the deck's code search")
     if not (text.isdigit() and 0 <= int(text) <= 7):
         raise MeasurementError(f"{path}: expected one code from 0 to 7, found '{text[:30]}'")
     return int(text)

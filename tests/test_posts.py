@@ -208,3 +208,12 @@ def test_tran_post_garbled_code_and_missing_vector(tmp_path, write_raw):
     assert names(lines) == ["settle_us", "* code 0", "settle_us", "* code 7", "settle_us"]
     assert "code_near.txt: expected one code from 0 to 7, found 'near'" in result.stderr
     assert "has no vector 'vout'" in result.stderr
+
+
+def test_tran_post_no_code_found(tmp_path):
+    (tmp_path / "code_near.txt").write_text("none\n")
+    result, lines, _ = run(TRAN_POST, tmp_path)
+    assert result.returncode == 1
+    assert "code_near" not in names(lines)
+    assert "no code has its -90 deg point" in result.stderr
+    assert "tran_near.raw: cannot open" in result.stderr
