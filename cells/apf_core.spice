@@ -9,9 +9,9 @@
 * FIRST SECTION
 XOTA1 vdd vss inp inn bp bn cmb vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc vss enb0 enb1 enb2 apf_trires
-* C: 10 pF of MIM a side, the rest is gates and channels on b
-XCP bp vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XCN bn vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* C: 11.6 pF of MIM a side, the rest is gates and channels on b
+XCP bp vss sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
+XCN bn vss sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
 XCMB vdd vss bp bn vcm cmb vtail vbn apf_cmfb
 
 * SECOND SECTION

@@ -1,31 +1,45 @@
 * apf_ota: symmetrical current-mirror OTA slices built of unit cells
 
 * UNIT CELL
-* One unit carries 1.45 uA in each pair device at tt. Every tail and output
-* source sits behind the same PMOS switch at the same current density (2.9 uA), so
-* each unit sees the same drop whether its group has a code bit or not.
+* One unit carries 1.78 uA in each pair device at tt. Every tail and output
+* source sits behind the same PMOS switch at the same current density (3.55 uA),
+* so each unit sees the same drop whether its group has a code bit or not.
 .subckt apf_ota_body vdd vss d1 d2 tail outp outn cmc vtail enb
-* switches, 2.4 mV at 2.9 uA
-XSWT st enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSWS ss enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, 2.9 uA: 0.73 uA/um, gm/ID 6 in the pfet_01v8_lvt L = 4 table
-XMT tail vtail st vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mirrors 1:1 at 3.5 uA/um, gm/ID 8 in the nfet_01v8_lvt L = 2 table; lvt so
-* that the pair keeps its drain headroom at ff_hot, short for a pole near 150 MHz
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM4 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM5 outp d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6 outn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* output sources at 3.5 uA/um, gm/ID 3 in the pfet_01v8_lvt L = 4 table; lvt to
-* keep headroom at ss_cold; gate from the CM loop
-XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* switches, 2.4 mV at 3.55 uA
+XSWT st enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.38 ps=10.38
+XSWS ss enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.38 ps=10.38
+* tail, 3.55 uA: 0.73 uA/um as in the vtail reference, gm/ID 6 in the
+* pfet_01v8_lvt L = 4 table
+XMT tail vtail st vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.42 as=1.42 pd=10.38 ps=10.38
+
+* DEGENERATED MIRRORS
+* 1:1 at 0.71 uA/um, gm/ID 20 in the nfet_01v8_lvt L = 0.5 table: weak
+* inversion keeps the diode low, so the drop on Rs costs the pair no drain
+* headroom at ff_hot. Rs of 118 kOhm is gm Rs 4.5 at tt and 3.6 at ff_hot with
+* the poly low, which divides the 4.9 mV threshold mismatch and the channel
+* noise of these gates by 1 + gm Rs. The gates stay small because the diode
+* pole falls by the same factor (80 MHz).
+XM3 d1 d1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM4 d2 d2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM5 outp d1 s5 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM6 outn d2 s6 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XR3 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+XR4 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+XR5 s5 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+XR6 s6 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+
+* output sources, gm/ID 3 in the pfet_01v8_lvt L = 4 table; lvt to keep
+* headroom at ss_cold; gate from the CM loop. The CM loop's copy is 0.42/4 at
+* 1.45 uA, so the ratio 1.2 is taken by L at the copy's width: a wider
+* source would carry a narrow-width threshold shift that moves with the corner.
+XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt apf_ota_unit vdd vss inp inn outp outn cmc vtail enb
 * input pair at 0.51 uA/um, gm/ID 11 in the pfet_01v8_lvt L = 1 table
-XM1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
-XM2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
+XM1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XM2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XB vdd vss d1 d2 tail outp outn cmc vtail enb apf_ota_body
 .ends
 

@@ -9,14 +9,14 @@
 * unit's W/L and current density at 64 times its area, so gm tracks the unit
 * while the replica offset over dv shrinks eightfold.
 .subckt apf_replica_string d g s b
-XS1 n1 g s b sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
-XS2 n2 g n1 b sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
-XS3 n3 g n2 b sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
-XS4 n4 g n3 b sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
-XS5 n5 g n4 b sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
-XS6 n6 g n5 b sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
-XS7 n7 g n6 b sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
-XS8 d g n7 b sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.83 as=0.83 pd=6.28 ps=6.28
+XS1 n1 g s b sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XS2 n2 g n1 b sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XS3 n3 g n2 b sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XS4 n4 g n3 b sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XS5 n5 g n4 b sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XS6 n6 g n5 b sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XS7 n7 g n6 b sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XS8 d g n7 b sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 .ends
 
 .subckt apf_replica_pairdev d g s
@@ -30,25 +30,61 @@ XP7 d g s s apf_replica_string
 XP8 d g s s apf_replica_string
 .ends
 
+* MIRROR ARRAYS
+* Four parallel strings of four of the unit's mirror devices and of its Rs, so
+* that the degeneration and the diode drop, and with them the pair's drain
+* headroom, track the unit over corners at 16 times its area.
+.subckt apf_replica_mirrordev d g s b
+XS1 n1 g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XS2 n2 g n1 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XS3 n3 g n2 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XS4 d g n3 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+.ends
+
+.subckt apf_replica_mirror d g s b
+XP1 d g s b apf_replica_mirrordev
+XP2 d g s b apf_replica_mirrordev
+XP3 d g s b apf_replica_mirrordev
+XP4 d g s b apf_replica_mirrordev
+.ends
+
+.subckt apf_replica_rsstring a b
+XS1 a k1 b sky130_fd_pr__res_high_po w=0.35 l=80
+XS2 k1 k2 b sky130_fd_pr__res_high_po w=0.35 l=80
+XS3 k2 k3 b sky130_fd_pr__res_high_po w=0.35 l=80
+XS4 k3 b b sky130_fd_pr__res_high_po w=0.35 l=80
+.ends
+
+.subckt apf_replica_rs a b
+XP1 a b apf_replica_rsstring
+XP2 a b apf_replica_rsstring
+XP3 a b apf_replica_rsstring
+XP4 a b apf_replica_rsstring
+.ends
+
 * REPLICA BODY
 * The unit topology with large mirrors and sources: their mismatch would
 * otherwise appear as a rep offset that the servo reads as a gain error.
-* Same L/W ratios as the unit, so the operating point matches.
+* Same current densities as the unit, so the operating point matches.
 .subckt apf_replica_body vdd vss d1 d2 tail outp outn cmc vtail
-XSWT st vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSWS ss vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSWT st vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.38 ps=10.38
+XSWS ss vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.38 ps=10.38
 * tail, same device as the unit tail
-XMT tail vtail st vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mirrors, unit W/L at 90 times the area (L at the 20 um model limit),
-* about 0.5 mV input-referred each
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5 outp d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 outn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sources, unit W/L at 4 times the area; larger gates would put a pole near
-* 0.5 MHz on the CM control of the replica
-XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMT tail vtail st vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.42 as=1.42 pd=10.38 ps=10.38
+* degenerated mirrors, gm Rs as in the unit
+XM3 d1 d1 s1 vss apf_replica_mirror
+XM4 d2 d2 s2 vss apf_replica_mirror
+XM5 outp d1 s5 vss apf_replica_mirror
+XM6 outn d2 s6 vss apf_replica_mirror
+XR3 s1 vss apf_replica_rs
+XR4 s2 vss apf_replica_rs
+XR5 s5 vss apf_replica_rs
+XR6 s6 vss apf_replica_rs
+* sources, unit W/L at 4 times the area, at the width of the CM loop's copy
+* (0.84/8); larger gates would put a pole near 0.5 MHz on the CM control of
+* the replica
+XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
 .subckt apf_replica_unit vdd vss inp inn outp outn cmc vtail
@@ -61,22 +97,22 @@ XB vdd vss d1 d2 tail outp outn cmc vtail apf_replica_body
 * Each half is four parallel strings of four triode devices: R_u at 16 times
 * the area of the R4 unit.
 .subckt apf_replica_trihalf a b gate vss
-XT00 a gate k01 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT01 k01 gate k02 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT02 k02 gate k03 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT03 k03 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT10 a gate k11 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT11 k11 gate k12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT12 k12 gate k13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT13 k13 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT20 a gate k21 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT21 k21 gate k22 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT22 k22 gate k23 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT23 k23 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT30 a gate k31 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT31 k31 gate k32 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT32 k32 gate k33 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT33 k33 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT00 a gate k01 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT01 k01 gate k02 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT02 k02 gate k03 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT03 k03 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT10 a gate k11 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT11 k11 gate k12 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT12 k12 gate k13 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT13 k13 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT20 a gate k21 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT21 k21 gate k22 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT22 k22 gate k23 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT23 k23 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT30 a gate k31 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT31 k31 gate k32 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT32 k32 gate k33 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT33 k33 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
 .subckt apf_replica vdd vss dvp dvn repp repn vcm vc vtail vbn

@@ -1,12 +1,13 @@
 * apf_trires: balanced nfet_01v8_lvt triode resistor groups
 
 * UNIT
-* R_u = 61.4 kOhm from each side to the floating mid-point at a CM of 0.6 V.
-* W/L = 0.28 is 0.2 V of overdrive in the tt triode table (VC near 1.40 V) and
-* about 0.14 V at ss_cold, so VC stays well under VDD - 0.2 V there.
+* R_u = 50 kOhm from each side to the floating mid-point at a CM of 0.6 V.
+* W/L = 0.28 as in the first cut at four times its area, for half the
+* resistance mismatch. The unit current rose by 22 %, so R_u falls by raising
+* the overdrive (about 0.25 V at tt, VC near 1.45 V), which also lowers HD3.
 .subckt apf_trires_unit p n mid gate vss
-XMP p gate mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN n gate mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP p gate mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN n gate mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
 * GATE DRIVER
