@@ -13,12 +13,12 @@ XSWS ss enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.3
 XMT tail vtail st vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.42 as=1.42 pd=10.38 ps=10.38
 
 * DEGENERATED MIRRORS
-* 1:1 at 0.71 uA/um, gm/ID 20 in the nfet_01v8_lvt L = 0.5 table: weak
-* inversion keeps the diode low, so the drop on Rs costs the pair no drain
-* headroom at ff_hot. Rs of 118 kOhm is gm Rs 4.5 at tt and 3.6 at ff_hot with
-* the poly low, which divides the 4.9 mV threshold mismatch and the channel
-* noise of these gates by 1 + gm Rs. The gates stay small because the diode
-* pole falls by the same factor (80 MHz).
+* 1:1 at 0.71 uA/um, gm/ID 21 in the nfet_01v8_lvt L = 0.5 table. Weak
+* inversion keeps the diode low, so the 0.14 V on Rs still leaves the pair its
+* drain headroom at ff_hot. Rs of 79 kOhm gives gm Rs 2.9 at tt and 2.6 at
+* ff_hot with the poly low: the 4.9 mV threshold mismatch of these gates counts
+* 1 + gm Rs times less, and their channel noise gives way to that of Rs. Wider
+* gates would load out through the drains of OTA2's 27 units.
 XM3 d1 d1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XM4 d2 d2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XM5 outp d1 s5 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58

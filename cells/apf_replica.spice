@@ -94,25 +94,15 @@ XB vdd vss d1 d2 tail outp outn cmc vtail apf_replica_body
 .ends
 
 * Rrep
-* Each half is four parallel strings of four triode devices: R_u at 16 times
-* the area of the R4 unit.
+* Each half is two parallel strings of two triode devices of the R4 unit: R_u
+* at four times the unit's area, which is the area of the first cut's Rrep.
+* A larger Rrep loads rep with channel capacitance and takes phase from the
+* rep CM loop and the servo.
 .subckt apf_replica_trihalf a b gate vss
 XT00 a gate k01 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT01 k01 gate k02 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT02 k02 gate k03 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT03 k03 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT01 k01 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT10 a gate k11 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT11 k11 gate k12 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT12 k12 gate k13 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT13 k13 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT20 a gate k21 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT21 k21 gate k22 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT22 k22 gate k23 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT23 k23 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT30 a gate k31 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT31 k31 gate k32 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT32 k32 gate k33 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT33 k33 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT11 k11 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
 .subckt apf_replica vdd vss dvp dvn repp repn vcm vc vtail vbn

@@ -1,10 +1,10 @@
 * apf_trires: balanced nfet_01v8_lvt triode resistor groups
 
 * UNIT
-* R_u = 50 kOhm from each side to the floating mid-point at a CM of 0.6 V.
+* R_u = 53 kOhm from each side to the floating mid-point at a CM of 0.6 V.
 * W/L = 0.28 as in the first cut at four times its area, for half the
-* resistance mismatch. The unit current rose by 22 %, so R_u falls by raising
-* the overdrive (about 0.25 V at tt, VC near 1.45 V), which also lowers HD3.
+* resistance mismatch. The unit current rose by 22 %, so R_u falls by a larger
+* overdrive (about 0.24 V at tt) with VC near 1.44 V, 1.46 V at ss_cold.
 .subckt apf_trires_unit p n mid gate vss
 XMP p gate mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN n gate mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
