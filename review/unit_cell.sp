@@ -40,6 +40,7 @@ let idm = @m.xu.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
 let gmm = @m.xu.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gmid_mirror = gmm/idm
 let rs = v(xu.xb.s1)/idm
+let rs_k = 1e-3*rs
 let gmrs = gmm*rs
 let vrs = v(xu.xb.s1)
 let vd1 = v(xu.d1)
@@ -53,11 +54,12 @@ let tail_vsd = v(xu.xb.st)-v(xu.tail)
 let iout = 1e6*@m.xu.xb.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
 let isrc = 1e6*@m.xu.xb.xm8.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "tail_ua = $&idtail"
-echo "g_u_us = $&gu"
+let gu_us = 1e6*gu
+echo "g_u_us = $&gu_us"
 set g_unit = "$&gu"
 echo "gmid_pair = $&gmid_pair"
 echo "gmid_mirror = $&gmid_mirror"
-echo "rs_kohm = $&rs"
+echo "rs_kohm = $&rs_k"
 echo "gm_rs = $&gmrs"
 echo "v_rs = $&vrs"
 echo "vd1 = $&vd1"

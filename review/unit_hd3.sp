@@ -60,8 +60,22 @@ destroy all
 
 * HD3 at 1 MHz over the last period
 tran 2n 6u 3u
+linearize
 let ipair = i(vop)-i(von)
 let itri = i(vtp)-i(vtn)
-fourier 1meg ipair itri
+let last = length(time)-1
+let first = last-499
+let t = time[first,last]
+let wt = 2*pi*1e6*t
+let xp = ipair[first,last]
+let xt = itri[first,last]
+let h1p = sqrt(mean(xp*cos(wt))^2+mean(xp*sin(wt))^2)
+let h3p = sqrt(mean(xp*cos(3*wt))^2+mean(xp*sin(3*wt))^2)
+let h1t = sqrt(mean(xt*cos(wt))^2+mean(xt*sin(wt))^2)
+let h3t = sqrt(mean(xt*cos(3*wt))^2+mean(xt*sin(3*wt))^2)
+let hd3_pair = 100*h3p/h1p
+let hd3_triode = 100*h3t/h1t
+echo "hd3_pair_pct = $&hd3_pair"
+echo "hd3_triode_pct = $&hd3_triode"
 .endc
 .end
