@@ -23,8 +23,11 @@ Rc2 c2s code2 1k
 
 * BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
 .include ../cells/apf_replica.spice
+.include ../cells/apf_servo.spice
 XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
-XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail iref apf_servo
+XVI vdd 0 vcm fb_b g vtail apf_servo_vi
+XSTR vdd 0 vcm g fb_a s2p s2n dvp dvn apf_servo_string
+XAMP vdd 0 repp repn s2p s2n vc_a vtail apf_servo_amp
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
 XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -46,6 +49,8 @@ XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219 w
 * margin is given in (-180, 180] deg.
 Vps vc vc_a dc 0 ac 0
 Ips 0 vc_a dc 0 ac 0
+Vpv fb_b fb_a dc 0 ac 0
+Ipv 0 fb_a dc 0 ac 0
 Vpb cmb_b cmb_a dc 0 ac 0
 Ipb 0 cmb_a dc 0 ac 0
 Vpo cmo_b cmo_a dc 0 ac 0
@@ -114,6 +119,39 @@ foreach k 0 1 2 3 4 5 6 7
   alter ips acmag=0
   destroy all
 end
+
+* V-TO-I LOOP OF THE STRING
+* It sees no code, so one run stands for all; its margin is one more servo
+* line.
+alterparam code=2
+reset
+alter vpv acmag=1
+ac dec 20 10 1g
+let tv = -v(fb_a)/v(fb_b)
+set first = $curplot
+alter vpv acmag=0
+alter ipv acmag=1
+ac dec 20 10 1g
+let ti = -(i(vpv)+1)/i(vpv)
+let tvv = {$first}.tv
+let loop = (tvv*ti-1)/(tvv+ti+2)
+let loopdb = db(loop)
+let loopdeg = 180/pi*cph(loop)
+let startdeg = loopdeg[0]
+if startdeg > 90
+  let loopdeg = loopdeg - 360
+end
+meas ac unity when loopdb=0
+meas ac phase find loopdeg at=unity
+let pm = 180+phase
+if pm > 180
+  let pm = pm - 360
+end
+let dcgain = loopdb[0]
+echo "* V-to-I loop: unity at $&unity Hz, dc gain $&dcgain dB"
+echo "servo_pm_deg = $&pm"
+alter ipv acmag=0
+destroy all
 
 * CM LOOPS AT CODES 0 AND 7
 foreach k 0 7
