@@ -76,18 +76,22 @@ XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.69 l=50.4
 * tails of the unit's W/L at 16 times its area, 1 % apart
 XTP tp vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTN tn vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 3000 um2 a device, 0.16 to 0.2 mV; weak inversion at 0.36 uA
-XP1 o1 repp tp tp sky130_fd_pr__pfet_01v8_lvt w=150 l=20 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XP2 o2 s2p tp tp sky130_fd_pr__pfet_01v8_lvt w=150 l=20 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XN1 o1 s2n tn tn sky130_fd_pr__pfet_01v8_lvt w=150 l=20 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XN2 o2 repn tn tn sky130_fd_pr__pfet_01v8_lvt w=150 l=20 ad=43.5 as=43.5 pd=300.58 ps=300.58
+* 4000 um2 a device, 0.15 to 0.17 mV; weak inversion at 0.3 uA. The wells
+* sit at vdd: the body effect lifts the sources by about 0.15 V, which pair N
+* needs at ff_hot above the mirror, and a gate above its tail then sees only
+* depletion charge instead of accumulation at power-up.
+XP1 o1 repp tp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58
+XP2 o2 s2p tp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58
+XN1 o1 s2n tn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58
+XN2 o2 repn tn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58
 
-* load mirror, two 6/20 devices in series a side: 240 um2 at a low gm/ID,
-* about 0.15 mV at the input
-XL2A o2 o2 l2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL2B l2 o2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1A o1 o2 l1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1B l1 o2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* load mirror, three 4/20 devices in series a side: 240 um2 near gm/ID 7
+XL2A o2 o2 l2a vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2B l2a o2 l2b vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2C l2b o2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1A o1 o2 l1a vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1B l1a o2 l1b vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1C l1b o2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
 * Twice a tail's current into a driver of twice a mirror side's W/L, so o1
@@ -96,15 +100,23 @@ XL1B l1 o2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=
 * The driver is short to keep o1 light, since its gate sets the second pole.
 XLD1 vc vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD2 vc vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDR vc o1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDR vc o1 vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=20 ad=0.77 as=0.77 pd=5.92 ps=5.92
 * Rz near 3/gm of the driver puts the zero in the left half-plane below the
 * second pole
 XRZ vc cz vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCM cz o1 sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+XCM cz o1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends
 
 .subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail
 XVI vdd vss vcm x g vtail apf_servo_vi
 XSTR vdd vss vcm g x s2p s2n dvp dvn apf_servo_string
 XAMP vdd vss repp repn s2p s2n vc vtail apf_servo_amp
+
+* START-UP CLAMPS
+* At power-up the replica sources lift rep towards vdd before its sinks
+* conduct, and the replica can pull the servo's 4000 um2 gates down by only
+* about 1 uA. The clamps hold rep below vcm + |Vt| (about 1 V); in operation
+* they see 50 mV of gate drive and leak picoamperes.
+XKP vss vcm repp repp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN vss vcm repn repn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
