@@ -7,7 +7,7 @@
 * takes the mismatch between XMS and XNS.
 .subckt apf_servo_vi vdd vss vcm fb g vtail
 XVT vt vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair near gm/ID 5 for slew against Cg, 2.3 mV offset over 0.6 V
+* pair near gm/ID 5 for slew against Cg, about 2 mV offset over 0.6 V
 XV1 vy fb vt vt sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XV2 g vcm vt vt sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVY vy vy vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,7 +55,7 @@ XRR20 r19 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 * replica's chord compression at dv at tt, set by the length of Rb as a
 * fixed ratio: Rb 0.7 % longer than Ra centres e at 40 mV between ss_cold
 * and ff_hot with the rep CM 12 mV above vcm. 138 um2 of Ra and of Rb hold
-* the ratio to 0.15 %.
+* the ratio to 0.12 %.
 XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.69 l=50.4
 XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.69 l=50.4
 XRA1 dvp sa1 vss sky130_fd_pr__res_high_po w=0.69 l=50
@@ -73,19 +73,18 @@ XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.69 l=50.4
 * lower, each on its own tail, and their drain currents add. Each pair
 * balances near zero input, so a tail mismatch scales only the small CM
 * difference between rep and the string. o1 falls when rep exceeds the taps.
-* tails of the unit's W/L at 16 times its area, 1 % apart
+* tails of the unit's W/L at 16 times its area, about 1 % current mismatch
 XTP tp vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTN tn vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4000 um2 a device, 0.15 to 0.17 mV; weak inversion at 0.3 uA. The wells
-* sit at vdd: the body effect lifts the sources by about 0.15 V, which pair N
-* needs at ff_hot above the mirror, and a gate above its tail then sees only
-* depletion charge instead of accumulation at power-up.
+* 4000 um2 a device, 0.15 to 0.17 mV, in weak inversion. The wells sit at
+* vdd: the body effect lifts the sources by about 0.15 V, which pair N needs
+* at ff_hot above the mirror.
 XP1 o1 repp tp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58
 XP2 o2 s2p tp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58
 XN1 o1 s2n tn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58
 XN2 o2 repn tn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58
 
-* load mirror, three 4/20 devices in series a side: 240 um2 near gm/ID 7
+* load mirror, three 4/20 devices in series a side: 240 um2 at a low gm/ID
 XL2A o2 o2 l2a vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2B l2a o2 l2b vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2C l2b o2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -96,8 +95,8 @@ XL1C l1b o2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=
 * output stage
 * Twice a tail's current into a driver of twice a mirror side's W/L, so o1
 * sits at o2 and the pairs see equal drain voltages: at ff_hot pair N keeps
-* only about 0.1 V, where a difference between o1 and o2 becomes an offset.
-* The driver is short to keep o1 light, since its gate sets the second pole.
+* only 0.17 V, where a difference between o1 and o2 becomes an offset. One
+* driver device keeps o1 light, since its gate sets the second pole.
 XLD1 vc vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD2 vc vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDR vc o1 vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=20 ad=0.77 as=0.77 pd=5.92 ps=5.92
@@ -115,8 +114,8 @@ XAMP vdd vss repp repn s2p s2n vc vtail apf_servo_amp
 * START-UP CLAMPS
 * At power-up the replica sources lift rep towards vdd before its sinks
 * conduct, and the replica can pull the servo's 4000 um2 gates down by only
-* about 1 uA. The clamps hold rep below vcm + |Vt| (about 1 V); in operation
-* they see 50 mV of gate drive and leak picoamperes.
+* about 1 uA. The clamps hold rep near vcm + |Vt| while the supply ramps;
+* in operation they see 50 mV of gate drive and leak picoamperes.
 XKP vss vcm repp repp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKN vss vcm repn repn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
