@@ -110,12 +110,4 @@ XCM cz o1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XVI vdd vss vcm x g vtail apf_servo_vi
 XSTR vdd vss vcm g x s2p s2n dvp dvn apf_servo_string
 XAMP vdd vss repp repn s2p s2n vc vtail apf_servo_amp
-
-* START-UP CLAMPS
-* At power-up the replica sources lift rep towards vdd before its sinks
-* conduct, and the replica can pull the servo's 4000 um2 gates down by only
-* about 1 uA. The clamps hold rep near vcm + |Vt| while the supply ramps;
-* in operation they see 50 mV of gate drive and leak picoamperes.
-XKP vss vcm repp repp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKN vss vcm repn repn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
