@@ -29,17 +29,21 @@ XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
 XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCN bn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XCMB vdd 0 bp bn vcm cmb_a vtail iref apf_cmfb
+XCMB vdd 0 m3 vcm cmb_a vtail apf_cmfb_b
 XOTA2 vdd 0 inp inn bp bn outp outn cmo_b vtail enb0 enb1 enb2 apf_ota3
 XR4 outp outn m4 vc 0 enb0 enb1 enb2 apf_trires
-XCMO vdd 0 m4 vcm cmo_a vtail iref apf_cmfb_slow
+XCMO vdd 0 m4 vcm cmo_a vtail apf_cmfb_out
 XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRP repp mr vc 0 apf_replica_trihalf
 XRN repn mr vc 0 apf_replica_trihalf
-XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=0.84 lmc=8
+XCMR vdd 0 repp repn vcm vcm cmr_a vtail apf_cmfb_rep
 
 * PROBES: a is the driving block's output, b the input it feeds.
+* Each CM probe sits between the cmc diode and the source gates it drives.
+* Every path from a loop's sense gates back to its output node runs through
+* that net, and no loop capacitor returns to a shared bias net, so the cut
+* opens the whole loop and nothing else.
 * The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
 * injection. A loop with two integrators starts near -180 deg, which cph can
 * report as +180, so a start above +90 deg is taken one turn lower, and the

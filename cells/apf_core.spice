@@ -12,12 +12,12 @@ XR3 bp bn m3 vc vss enb0 enb1 enb2 apf_trires
 * C: 10 pF of MIM a side, the rest is gates and channels on b
 XCP bp vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCN bn vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XCMB vdd vss bp bn vcm cmb vtail vbn apf_cmfb
+XCMB vdd vss m3 vcm cmb vtail apf_cmfb_b
 
 * SECOND SECTION
 XOTA2 vdd vss inp inn bp bn outp outn cmo vtail enb0 enb1 enb2 apf_ota3
 XR4 outp outn m4 vc vss enb0 enb1 enb2 apf_trires
-XCMO vdd vss m4 vcm cmo vtail vbn apf_cmfb_slow
+XCMO vdd vss m4 vcm cmo vtail apf_cmfb_out
 
 * REPLICA
 XREP vdd vss dvp dvn repp repn vcm vc vtail vbn apf_replica

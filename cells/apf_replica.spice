@@ -84,5 +84,5 @@ XU0 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XU1 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XRP repp mr vc vss apf_replica_trihalf
 XRN repn mr vc vss apf_replica_trihalf
-XCM vdd vss repp repn vcm cmr vtail vbn apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=0.84 lmc=8
+XCM vdd vss repp repn vcm vcm cmr vtail apf_cmfb_rep
 .ends
