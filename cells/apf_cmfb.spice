@@ -12,8 +12,8 @@ XP d g s vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=10 ad=21.75 as=21.75 pd=150.58 p
 * DEGENERATED MIRROR LEG
 * nfet_01v8_lvt over res_high_po, 0.15 V of drop. gm Rs near 2 divides the
 * device's threshold mismatch as it reaches the input.
-.subckt apf_cmfb_leg d g vss w=1.2 lrs=750
-XM d g s vss sky130_fd_pr__nfet_01v8_lvt w={w} l=20 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.subckt apf_cmfb_leg d g vss w=1.2 l=20 lrs=750
+XM d g s vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 XR s vss vss sky130_fd_pr__res_high_po w=0.35 l={lrs}
 .ends
 
@@ -29,9 +29,9 @@ XR s vss vss sky130_fd_pr__res_high_po w=0.35 l={lrs}
 * equal drain voltages.
 * Cx (with Rc) runs from x to the mirror node y, never to a shared bias node.
 * With the mirror output it forms an integrator of 2 Cx with no mirror
-* doublet, and at power-up x starts from y, close to its operating point, so
-* nothing has to slew.
-.subckt apf_cmfb vdd vss sensep sensen refp refn cmc vtail wt=0.55 lt=4 wm=1.2 lrs=750 wz=3.6 lrz=250 lrc=600 wcx=70 wfix=1.45 wmc=0.42 lmc=4
+* doublet, and at power-up x rises with y instead of charging Cx from 0 V.
+* x is a port only so that a wrapper can hang a capacitor on it.
+.subckt apf_cmfb vdd vss sensep sensen refp refn cmc vtail x wt=0.55 lt=4 wm=1.2 lrs=750 wz=1.05 lz=4 lrz=250 lrc=600 wcx=70 wfix=1.45 wmc=0.42 lmc=4
 
 * sense tail from vtail at the unit tail's density
 XST st vss vdd vdd sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
@@ -52,7 +52,10 @@ XRC x cz vss sky130_fd_pr__res_high_po w=0.35 l={lrc}
 XCX cz y sky130_fd_pr__cap_mim_m3_1 w={wcx} l={wcx}
 
 * trim
-XZ cmc x vss apf_cmfb_leg w={wz} lrs={lrz}
+* L = 4: its mismatch sits behind the integrator and moves x, never the CM.
+* A long trim gate is a capacitor on x that the sense tail must charge from
+* 0 V at power-up, at It/2.
+XZ cmc x vss apf_cmfb_leg w={wz} l={lz} lrs={lrz}
 
 * fixed part: 0.4 uA tail copy into an NMOS mirror
 XFS fs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -70,7 +73,7 @@ XMC cmc cmc sc vdd sky130_fd_pr__pfet_01v8_lvt w={wmc} l={lmc} ad={0.29*wmc} as=
 * 3000 um2 of sense gate loads no signal node. 11 pF a side makes b the
 * slow integrator, and Rc puts the PI zero near 25 kHz.
 .subckt apf_cmfb_b vdd vss sense vcm cmc vtail
-X vdd vss sense sense vcm vcm cmc vtail apf_cmfb lrc=500 wcx=70
+X vdd vss sense sense vcm vcm cmc vtail x apf_cmfb lrc=500 wcx=70
 .ends
 
 * out LOOP
@@ -79,8 +82,15 @@ X vdd vss sense sense vcm vcm cmc vtail apf_cmfb lrc=500 wcx=70
 * plain integrator crossing well below it, on a third of the sense current
 * (0.13 uA); the mirror legs keep their 0.15 V drop and the trim its 0.6 uA
 * centre by scaling R and W.
+* The cmc node carries the 54 source gates of OTA3, which puts its pole near
+* 0.8 MHz. CZ (1 pF from x to vss) ends the proportional path above 0.5 MHz
+* so that code 7 crosses near 0.45 MHz at ff_hot. It must return to vss: to
+* y it is undone by the mirror, and to vdd the supply ramp throws x high and
+* the output CM to the rail. Charging it from 0 V at It/2 makes out the
+* slowest loop at power-up.
 .subckt apf_cmfb_out vdd vss sense vcm cmc vtail
-X vdd vss sense sense vcm vcm cmc vtail apf_cmfb wt=0.42 lt=12 wm=2.4 lrs=2250 wz=21.6 lrz=250 lrc=300 wcx=70 wfix=1.7
+X vdd vss sense sense vcm vcm cmc vtail x apf_cmfb wt=0.42 lt=12 wm=2.4 lrs=2250 wz=7.2 lrz=250 lrc=300 wcx=70 wfix=1.7
+XCZ x vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends
 
 * rep LOOP
@@ -92,5 +102,5 @@ X vdd vss sense sense vcm vcm cmc vtail apf_cmfb wt=0.42 lt=12 wm=2.4 lrs=2250 w
 * cancels. The replica sources are the unit's at W and L doubled, and so is
 * the cmc diode.
 .subckt apf_cmfb_rep vdd vss sensep sensen refp refn cmc vtail
-X vdd vss sensep sensen refp refn cmc vtail apf_cmfb lrc=220 wcx=90 wmc=0.84 lmc=8
+X vdd vss sensep sensen refp refn cmc vtail x apf_cmfb lrc=220 wcx=90 wmc=0.84 lmc=8
 .ends

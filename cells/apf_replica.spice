@@ -79,10 +79,10 @@ XT32 k32 gate k33 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 p
 XT33 k33 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
-.subckt apf_replica vdd vss dvp dvn repp repn vcm vc vtail vbn
+.subckt apf_replica vdd vss dvp dvn repp repn s2p s2n vc vtail vbn
 XU0 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XU1 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XRP repp mr vc vss apf_replica_trihalf
 XRN repn mr vc vss apf_replica_trihalf
-XCM vdd vss repp repn vcm vcm cmr vtail apf_cmfb_rep
+XCM vdd vss repp repn s2p s2n cmr vtail apf_cmfb_rep
 .ends

@@ -1,6 +1,6 @@
 * apf_servo: reference string and differential-difference Miller amplifier
 
-.subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail vbn
+.subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail vbn s2p s2n
 * STRING
 * Matched sources feed the string, so vcm carries only their mismatch.
 * dv = 2 Ra I = 29 mV at tt. The 2dv taps sit 2(1 + c) dv apart, with Rb

@@ -55,7 +55,8 @@ CLn outn 0 50f
 .control
 set num_threads=1
 
-* Per loop: CM offset from vcm (mV), the integrator node x, its distance from
+* Per loop: CM offset from vcm (mV), for rep also from the CM of the string
+* taps it is referred to, the integrator node x, its distance from
 * the mirror node y (the trim's centre) and the sense drains' headroom t - x
 * (V). The trim reaches zero near x - y = -0.3 V and the sense pair leaves
 * saturation below t - x = 0.1 V.
@@ -66,16 +67,17 @@ foreach k 0 2 7
   let cm_b_mv = 1000*((v(xdut.xcore.bp)+v(xdut.xcore.bn))/2-v(vcm))
   let cm_out_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
   let cm_rep_mv = 1000*((v(xdut.repp)+v(xdut.repn))/2-v(vcm))
-  let x_b = v(xdut.xcore.xcmb.x.x)
-  let x_out = v(xdut.xcore.xcmo.x.x)
-  let x_rep = v(xdut.xcore.xrep.xcm.x.x)
+  let cm_rep_tap_mv = 1000*((v(xdut.repp)+v(xdut.repn)-v(xdut.s2p)-v(xdut.s2n))/2)
+  let x_b = v(xdut.xcore.xcmb.x)
+  let x_out = v(xdut.xcore.xcmo.x)
+  let x_rep = v(xdut.xcore.xrep.xcm.x)
   let xy_b = x_b-v(xdut.xcore.xcmb.x.y)
   let xy_out = x_out-v(xdut.xcore.xcmo.x.y)
   let xy_rep = x_rep-v(xdut.xcore.xrep.xcm.x.y)
   let hr_b = v(xdut.xcore.xcmb.x.t)-x_b
   let hr_out = v(xdut.xcore.xcmo.x.t)-x_out
   let hr_rep = v(xdut.xcore.xrep.xcm.x.t)-x_rep
-  foreach f cm_b_mv cm_out_mv cm_rep_mv x_b x_out x_rep xy_b xy_out xy_rep hr_b hr_out hr_rep
+  foreach f cm_b_mv cm_out_mv cm_rep_mv cm_rep_tap_mv x_b x_out x_rep xy_b xy_out xy_rep hr_b hr_out hr_rep
     let val = $f
     echo "{$f}_c{$k} = $&val"
   end

@@ -24,7 +24,7 @@ Rc2 c2s code2 1k
 * BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
 .include ../cells/apf_replica.spice
 XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
-XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail iref apf_servo
+XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail iref s2p s2n apf_servo
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
 XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -37,7 +37,7 @@ XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRP repp mr vc 0 apf_replica_trihalf
 XRN repn mr vc 0 apf_replica_trihalf
-XCMR vdd 0 repp repn xservo.s2p xservo.s2n cmr_a vtail apf_cmfb_rep
+XCMR vdd 0 repp repn s2p s2n cmr_a vtail apf_cmfb_rep
 
 * PROBES: a is the driving block's output, b the input it feeds.
 * The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
@@ -90,15 +90,15 @@ foreach k 0 2 7
   let cmoff_b = 1000*((v(bp)+v(bn))/2-v(vcm))
   let cmoff_out = 1000*((v(outp)+v(outn))/2-v(vcm))
   let cmoff_rep = 1000*((v(repp)+v(repn))/2-v(vcm))
-  let x_b = v(xcmb.x.x)
-  let x_out = v(xcmo.x.x)
-  let x_rep = v(xcmr.x.x)
-  let xy_b = v(xcmb.x.x)-v(xcmb.x.y)
-  let xy_out = v(xcmo.x.x)-v(xcmo.x.y)
-  let xy_rep = v(xcmr.x.x)-v(xcmr.x.y)
-  let hr_b = v(xcmb.x.t)-v(xcmb.x.x)
-  let hr_out = v(xcmo.x.t)-v(xcmo.x.x)
-  let hr_rep = v(xcmr.x.t)-v(xcmr.x.x)
+  let x_b = v(xcmb.x)
+  let x_out = v(xcmo.x)
+  let x_rep = v(xcmr.x)
+  let xy_b = v(xcmb.x)-v(xcmb.x.y)
+  let xy_out = v(xcmo.x)-v(xcmo.x.y)
+  let xy_rep = v(xcmr.x)-v(xcmr.x.y)
+  let hr_b = v(xcmb.x.t)-v(xcmb.x)
+  let hr_out = v(xcmo.x.t)-v(xcmo.x)
+  let hr_rep = v(xcmr.x.t)-v(xcmr.x)
   let vc_op = v(vc)
   echo "* code $k"
   print cmoff_b cmoff_out cmoff_rep x_b x_out x_rep xy_b xy_out xy_rep hr_b hr_out hr_rep vc_op

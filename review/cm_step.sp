@@ -24,7 +24,7 @@ Rc2 c2s code2 1k
 * BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
 .include ../cells/apf_replica.spice
 XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
-XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail iref apf_servo
+XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail iref s2p s2n apf_servo
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
 XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -43,8 +43,8 @@ XCMR vdd 0 repp repn refp refn cmr_a vtail apf_cmfb_rep
 .param sb=0 so=0 sr=0
 Vrb refb vcm dc 0 pulse(0 {sb} 20u 10n 10n 1 2)
 Vro refo vcm dc 0 pulse(0 {so} 20u 10n 10n 1 2)
-Vrp refp xservo.s2p dc 0 pulse(0 {sr} 20u 10n 10n 1 2)
-Vrn refn xservo.s2n dc 0 pulse(0 {sr} 20u 10n 10n 1 2)
+Vrp refp s2p dc 0 pulse(0 {sr} 20u 10n 10n 1 2)
+Vrn refn s2n dc 0 pulse(0 {sr} 20u 10n 10n 1 2)
 
 * PROBES: a is the driving block's output, b the input it feeds.
 * The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
@@ -101,18 +101,12 @@ foreach k 0 7
     alterparam s$loop=1m
     reset
     tran 20n 60u 0 20n
-    if $loop = b
-      let e = (v(bp)+v(bn))/2
-    end
-    if $loop = o
-      let e = (v(outp)+v(outn))/2
-    end
-    if $loop = r
-      let e = (v(repp)+v(repn))/2
-    end
-    meas tran base avg e from=15u to=20u
-    meas tran peak max e from=20u to=60u
-    meas tran final avg e from=55u to=60u
+    let e_b = (v(bp)+v(bn))/2
+    let e_o = (v(outp)+v(outn))/2
+    let e_r = (v(repp)+v(repn))/2
+    meas tran base avg e_$loop from=15u to=20u
+    meas tran peak max e_$loop from=20u to=60u
+    meas tran final avg e_$loop from=55u to=60u
     let over = 100*(peak-final)/(final-base)
     echo "cm_overshoot_pct_{$loop}_c{$k} = $&over"
     destroy all
