@@ -83,14 +83,21 @@ X vdd vss sense sense vcm vcm cmc vtail x apf_cmfb lrc=500 wcx=70
 * (0.13 uA); the mirror legs keep their 0.15 V drop and the trim its 0.6 uA
 * centre by scaling R and W.
 * The cmc node carries the 54 source gates of OTA3, which puts its pole near
-* 0.8 MHz. CZ (1 pF from x to vss) ends the proportional path above 0.5 MHz
-* so that code 7 crosses near 0.45 MHz at ff_hot. It must return to vss: to
-* y it is undone by the mirror, and to vdd the supply ramp throws x high and
-* the output CM to the rail. Charging it from 0 V at It/2 makes out the
-* slowest loop at power-up.
+* 0.8 MHz. CZ (1 pF on x) ends the proportional path above 0.5 MHz so that
+* code 7 crosses below 0.5 MHz at ff_hot.
+* CZ returns to q, an NMOS diode on its own vtail copy that comes up at
+* 0.57 V within the supply ramp, so x starts near its 0.59 V operating point
+* instead of charging 1 pF from 0 V at It/2 (10 us). q feeds nothing else:
+* on fd it would reach cmc through the fixed sink. Returned to y, CZ is
+* undone by the mirror, and to vdd the ramp throws x and the output CM high.
 .subckt apf_cmfb_out vdd vss sense vcm cmc vtail
 X vdd vss sense sense vcm vcm cmc vtail x apf_cmfb wt=0.42 lt=12 wm=2.4 lrs=2250 wz=7.2 lrz=250 lrc=300 wcx=70 wfix=1.7
-XCZ x vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* CZ and its return, 0.36 uA
+XQS qs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XQT q vtail qs vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XQD q q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCZ x q sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends
 
 * rep LOOP
