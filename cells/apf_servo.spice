@@ -106,7 +106,7 @@ XRZ vc cz vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCM cz o1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends
 
-.subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail
+.subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail s2p s2n
 XVI vdd vss vcm x g vtail apf_servo_vi
 XSTR vdd vss vcm g x s2p s2n dvp dvn apf_servo_string
 XAMP vdd vss repp repn s2p s2n vc vtail apf_servo_amp
