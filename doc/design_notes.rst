@@ -149,3 +149,73 @@ tran.idd_ua read 295 uA at code 7 against 300, because the biased copy of
 apf_ota1 that loads the output drew its 63 uA from the same supply (found by
 the supply-by-block table of ``make review``). The load now has a supply of its
 own in every bench, and the IP draws 232 uA at code 7 at tt.
+
+Replica offset split and fixed sources
+--------------------------------------
+
+The replica alone (review bench unit_repvos, inputs at vcm, VC at 1.45 V, rep
+loop closed) showed sigma(Vos) 1.52 mV over the 30 fixed-seed samples. The
+bench now prints each group's share of the differential output current,
+referred to the input in proportion to the total, so the split is measured by
+sample rather than estimated.
+
+================  ===================  ==========================
+Group             Before, sigma (mV)   After, sigma (mV)
+================  ===================  ==========================
+Output sources    0.81                 0.39 (trim), 0.14 (fixed)
+Mirrors with Rs   0.71                 0.52
+Pair arrays       0.62                 0.68
+Total             1.52                 0.90
+================  ===================  ==========================
+
+The pair arrays did not change; their share moves with the draw of each
+netlist.
+
+- Each replica output source is split into a fixed part of 57 um2 and a trim
+  part on cmc. The fixed gate comes from a tail copy (W = 1 um, L = 4 um, at
+  the unit tail's density) into an NMOS mirror and a PMOS diode of the fixed
+  geometry, one chain in each replica unit, so the unit keeps the ports of the
+  signal unit. The fixed part carries 0.81 uA, 46 % of the sink current at
+  tt, 45 % at sf and about 47 % at fs.
+- The trim keeps the gate area of the former 0.84/6.8 source (W = 0.6 um,
+  L = 9.6 um), so the cmc pole does not move. It cannot carry less than 0.6
+  times the CM loop's own fixed current (XMF in apf_cmfb), which is why it
+  still carries about half of the source current. A trim near 30 % left 7 of 30
+  samples latched with rep up to 0.6 V above vcm, because the loop's fixed
+  current alone drove the trim past the need.
+- The mirrors are 6 x 6 arrays of the unit's 2.5/0.5 device (36 times its
+  area). A single 20/4 device of the same W/L and 4 times the area gave the
+  same offset gain but set the diode 80 mV lower than the unit's and spread
+  the replica gain against the unit by 4.9 % over the three corners against
+  3.85 % before.
+- The pair stays an 8 x 8 array. A 12 x 12 array would take its share to about
+  0.45 mV but spreads the replica gain against the unit by 4.07 %, since a
+  longer stack behaves like a longer device.
+
+Replica gain against the unit at fixed VC (review bench unit_reptrack, both
+units on the same inputs with their outputs held at 0.6 V):
+
+=======  ======  ======  ==============================
+Corner   Before  After   Diode drop, unit / replica (V)
+=======  ======  ======  ==============================
+tt       0.9726  0.9739  0.695 / 0.698
+ss_cold  0.9650  0.9664  0.746 / 0.749
+ff_hot   1.0035  1.0049  0.643 / 0.645
+=======  ======  ======  ==============================
+
+The spread over the three corners is 3.85 % before and after.
+
+The lower trim gain lowered the rep loop's crossover from near 1 MHz to about
+390 kHz, and its margin at tt fell to 47.8 deg (code 0) and 51.1 deg (code 7),
+because the PI zero of 145 kHz then gives less phase. Doubling Rc of the rep
+loop (lrc = 438 on its apf_cmfb instance) restores the proportional gain and
+halves the zero frequency: the rep loop then crosses near 690 kHz with 60.4 deg
+(code 0) and 63.8 deg (code 7) at tt.
+
+The rep loop runs out of range at fs (1.8 V, 27 C) before and after the split:
+rep sits 0.4 V below vcm. The sense tail of the rep loop sits at 0.80 V
+there and the integrator node cannot rise above it, which limits the loop's
+trim device to 0.26 uA while the replica needs about 0.4 uA. The fixed part tracks the sinks
+at fs, so the missing range is that of the loop itself, and a lower fixed
+current in the loop (XMF) would give the trim both more range and a smaller
+share of the offset.
