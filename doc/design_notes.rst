@@ -207,10 +207,20 @@ The spread over the three corners is 3.85 % before and after.
 
 The lower trim gain lowered the rep loop's crossover from near 1 MHz to about
 390 kHz, and its margin at tt fell to 47.8 deg (code 0) and 51.1 deg (code 7),
-because the PI zero of 145 kHz then gives less phase. Doubling Rc of the rep
-loop (lrc = 438 on its apf_cmfb instance) restores the proportional gain and
-halves the zero frequency: the rep loop then crosses near 690 kHz with 60.4 deg
-(code 0) and 63.8 deg (code 7) at tt.
+because the PI zero of 145 kHz then gives less phase. A larger Rc on the rep
+loop's apf_cmfb instance raises the proportional gain and lowers the zero, but
+the slower integrator lengthens settling:
+
+=====  =================  ===============  ======================
+lrc    rep loop crossing  rep margin (deg)  settle_us, tran at tt
+=====  =================  ===============  ======================
+219    390 kHz            47.8 / 51.1       19.1
+330    536 kHz            57.8 / 61.6       19.7
+438    690 kHz            60.4 / 63.8       20.7
+=====  =================  ===============  ======================
+
+Margins are at codes 0 and 7, tt. lrc = 330 meets both rows at tt. The ff_hot
+margin, the tightest before, has not been run with it.
 
 The rep loop runs out of range at fs (1.8 V, 27 C) before and after the split:
 rep sits 0.4 V below vcm. The sense tail of the rep loop sits at 0.80 V
