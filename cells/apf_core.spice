@@ -5,7 +5,7 @@
 .include apf_cmfb.spice
 .include apf_replica.spice
 
-.subckt apf_core vdd vss vcm inp inn outp outn vc dvp dvn repp repn s2p s2n vtail vbn enb0 enb1 enb2
+.subckt apf_core vdd vss vcm inp inn outp outn vc dvp dvn repp repn vtail enb0 enb1 enb2
 * FIRST SECTION
 XOTA1 vdd vss inp inn bp bn cmb vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc vss enb0 enb1 enb2 apf_trires
@@ -20,5 +20,5 @@ XR4 outp outn m4 vc vss enb0 enb1 enb2 apf_trires
 XCMO vdd vss m4 vcm cmo vtail apf_cmfb_out
 
 * REPLICA
-XREP vdd vss dvp dvn repp repn s2p s2n vc vtail vbn apf_replica
+XREP vdd vss dvp dvn repp repn vcm vc vtail apf_replica
 .ends

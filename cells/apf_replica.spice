@@ -143,10 +143,10 @@ XT10 a gate k11 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.
 XT11 k11 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
-.subckt apf_replica vdd vss dvp dvn repp repn s2p s2n vc vtail vbn
+.subckt apf_replica vdd vss dvp dvn repp repn vcm vc vtail
 XU0 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XU1 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XRP repp mr vc vss apf_replica_trihalf
 XRN repn mr vc vss apf_replica_trihalf
-XCM vdd vss repp repn s2p s2n cmr vtail apf_cmfb_rep
+XCM vdd vss repp repn vcm vcm cmr vtail apf_cmfb_rep
 .ends

@@ -56,14 +56,14 @@ XRR20 r19 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 * fixed ratio: Rb 0.7 % longer than Ra centres e at 40 mV between ss_cold
 * and ff_hot with the rep CM 12 mV above vcm. 138 um2 of Ra and of Rb hold
 * the ratio to 0.12 %.
-XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.69 l=50.4
-XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.69 l=50.4
+XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.69 l=53.2
+XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.69 l=53.2
 XRA1 dvp sa1 vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA2 sa1 vcm vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA3 vcm sa2 vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA4 sa2 dvn vss sky130_fd_pr__res_high_po w=0.69 l=50
-XRB3 dvn sb2 vss sky130_fd_pr__res_high_po w=0.69 l=50.4
-XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.69 l=50.4
+XRB3 dvn sb2 vss sky130_fd_pr__res_high_po w=0.69 l=53.2
+XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.69 l=53.2
 .ends
 
 * COMPARISON AMPLIFIER
@@ -106,7 +106,7 @@ XRZ vc cz vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCM cz o1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends
 
-.subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail s2p s2n
+.subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail
 XVI vdd vss vcm x g vtail apf_servo_vi
 XSTR vdd vss vcm g x s2p s2n dvp dvn apf_servo_string
 XAMP vdd vss repp repn s2p s2n vc vtail apf_servo_amp

@@ -67,7 +67,7 @@ foreach k 0 2 7
   let cm_b_mv = 1000*((v(xdut.xcore.bp)+v(xdut.xcore.bn))/2-v(vcm))
   let cm_out_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
   let cm_rep_mv = 1000*((v(xdut.repp)+v(xdut.repn))/2-v(vcm))
-  let cm_rep_tap_mv = 1000*((v(xdut.repp)+v(xdut.repn)-v(xdut.s2p)-v(xdut.s2n))/2)
+  let cm_rep_tap_mv = 1000*((v(xdut.repp)+v(xdut.repn)-v(xdut.xservo.s2p)-v(xdut.xservo.s2n))/2)
   let x_b = v(xdut.xcore.xcmb.x)
   let x_out = v(xdut.xcore.xcmo.x)
   let x_rep = v(xdut.xcore.xrep.xcm.x)

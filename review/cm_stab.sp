@@ -24,7 +24,7 @@ Rc2 c2s code2 1k
 * BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
 .include ../cells/apf_replica.spice
 XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
-XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail s2p s2n apf_servo
+XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail apf_servo
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
 XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
@@ -37,7 +37,7 @@ XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRP repp mr vc 0 apf_replica_trihalf
 XRN repn mr vc 0 apf_replica_trihalf
-XCMR vdd 0 repp repn s2p s2n cmr_a vtail apf_cmfb_rep
+XCMR vdd 0 repp repn vcm vcm cmr_a vtail apf_cmfb_rep
 
 * PROBES: a is the driving block's output, b the input it feeds.
 * The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current

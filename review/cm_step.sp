@@ -24,7 +24,7 @@ Rc2 c2s code2 1k
 * BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
 .include ../cells/apf_replica.spice
 XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
-XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail s2p s2n apf_servo
+XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail apf_servo
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
 XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5

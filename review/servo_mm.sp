@@ -62,7 +62,7 @@ op
 * The taps are the servo's own target, so rep over the tap span is the
 * comparison alone; rep over dv adds the string ratio.
 let rep = v(xdut.repp)-v(xdut.repn)
-let taps = v(xdut.s2p)-v(xdut.s2n)
+let taps = v(xdut.xservo.s2p)-v(xdut.xservo.s2n)
 let dv = v(xdut.dvp)-v(xdut.dvn)
 let comp_err_pct = 100*(rep/taps-1)
 let ratio = taps/dv
@@ -77,7 +77,7 @@ echo "vc_v = $&vc_v"
 
 * COMMON MODES
 let cm_rep_mv = 1e3*((v(xdut.repp)+v(xdut.repn))/2-v(vcm))
-let cm_taps_mv = 1e3*((v(xdut.s2p)+v(xdut.s2n))/2-v(vcm))
+let cm_taps_mv = 1e3*((v(xdut.xservo.s2p)+v(xdut.xservo.s2n))/2-v(vcm))
 let cm_dv_mv = 1e3*((v(xdut.dvp)+v(xdut.dvn))/2-v(vcm))
 echo "cm_rep_mv = $&cm_rep_mv"
 echo "cm_taps_mv = $&cm_taps_mv"

@@ -8,6 +8,7 @@ FIGURE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>[-+0-9.eE]+)
 CODES = (0, 2, 7)
 DV_CORNERS = ("tt", "ss_cold", "ff_hot")
 DV_STEPS = range(6)
+MISMATCH_SAMPLES = 30
 
 # A unit whose tail carries less than this is switched off
 OFF_UA = 0.01
@@ -147,6 +148,33 @@ def start_table(start: Figures) -> str:
                   "Peak of rep CM (mV)"], rows)
 
 
+# MISMATCH SAMPLES
+
+MISMATCH = [("Comparison error (%)", "comp_err_pct", 3), ("dv (mV)", "dv_mv", 2),
+            ("VC (V)", "vc_v", 4), ("b CM (mV)", "cm_b_mv", 2), ("out CM (mV)", "cm_out_mv", 2),
+            ("rep CM (mV)", "cm_rep_mv", 2), ("b x - y (mV)", "x_b_mv", 1),
+            ("out x - y (mV)", "x_out_mv", 1), ("rep x - y (mV)", "x_rep_mv", 1),
+            ("b offset (mV)", "off_b_mv", 2), ("out offset (mV)", "off_out_mv", 2),
+            ("Gain at 100 kHz (%)", "gain_100k_err_pct", 2),
+            ("Gain at 10 MHz (%)", "gain_10m_err_pct", 2)]
+
+
+def mismatch_table(samples: list[Figures]) -> str:
+    rows, columns = [], {name: [] for _, name, _ in MISMATCH}
+    for number, sample in enumerate(samples, 1):
+        rows.append([str(number)] + [sample.text(name, digits) for _, name, digits in MISMATCH])
+        for _, name, _ in MISMATCH:
+            if name in sample.values:
+                columns[name].append(sample.values[name])
+    for label, statistic in (("Mean", lambda v: sum(v) / len(v)),
+                             ("Sigma", lambda v: (sum((x - sum(v) / len(v)) ** 2 for x in v)
+                                                  / (len(v) - 1)) ** 0.5)):
+        rows.append([label] + [f"{statistic(columns[name]):.{digits}f}"
+                               if len(columns[name]) > 1 else "missing"
+                               for _, name, digits in MISMATCH])
+    return table(["Sample"] + [label for label, _, _ in MISMATCH], rows)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=(
         "Reads the run logs that 'make review' leaves in FOLDER/CORNER/spec/BENCH/CORNER "
@@ -169,10 +197,14 @@ def main(argv=None) -> int:
                  for corner, sweep in sweeps.items()]
     sections += [("Noise at 1 MHz by group, code 2, tt", noise_table(noise)),
                  ("Release from VC at VDD, tt", start_table(start))]
+    samples = [Figures(folder / "mismatch" / "spec" / "mismatch" / f"tt_sample_{number}")
+               for number in range(1, MISMATCH_SAMPLES + 1)]
+    sections.append(("Mismatch samples, code 2, tt", mismatch_table(samples)))
     for title, text in sections:
         print(f"{title}\n\n{text}\n")
 
-    missing = [item for source in [op, noise, start, *sweeps.values()] for item in source.missing]
+    missing = [item for source in [op, noise, start, *sweeps.values(), *samples]
+               for item in source.missing]
     for item in missing:
         print(f"tables: missing figure {item}", file=sys.stderr)
     return 1 if missing else 0

@@ -13,7 +13,7 @@ XBIAS vdd 0 iref 0 0 0 vtail enb0 enb1 enb2 apf_bias
 * REPLICA WITH ITS INPUTS SHORTED TO vcm
 Vdp dvp vcm dc 0 ac 0.5
 Vdn dvn vcm dc 0 ac -0.5
-XREP vdd 0 dvp dvn repp repn vcm vcm vc vtail iref apf_replica
+XREP vdd 0 dvp dvn repp repn vcm vc vtail apf_replica
 Cwrp repp 0 20f
 Cwrn repn 0 20f
 
