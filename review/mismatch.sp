@@ -66,13 +66,13 @@ echo "dv_mv = $&dv_mv"
 echo "comp_err_pct = $&comp_err_pct"
 echo "vc_v = $&vc_v"
 
-* CM LOOPS: offsets and integrator nodes against their mirror nodes
+* CM LOOPS: offsets and integrator nodes
 let cm_b_mv = 1e3*((v(xdut.xcore.bp)+v(xdut.xcore.bn))/2-vcm)
 let cm_out_mv = 1e3*((v(outp)+v(outn))/2-vcm)
 let cm_rep_mv = 1e3*((v(xdut.repp)+v(xdut.repn))/2-vcm)
-let x_b_mv = 1e3*(v(xdut.xcore.xcmb.x)-v(xdut.xcore.xcmb.x.y))
-let x_out_mv = 1e3*(v(xdut.xcore.xcmo.x)-v(xdut.xcore.xcmo.x.y))
-let x_rep_mv = 1e3*(v(xdut.xcore.xrep.xcm.x)-v(xdut.xcore.xrep.xcm.x.y))
+let x_b_mv = 1e3*v(xdut.xcore.xcmb.cx)
+let x_out_mv = 1e3*v(xdut.xcore.xcmo.cx)
+let x_rep_mv = 1e3*v(xdut.xcore.xrep.xcm.cx)
 echo "cm_b_mv = $&cm_b_mv"
 echo "cm_out_mv = $&cm_out_mv"
 echo "cm_rep_mv = $&cm_rep_mv"

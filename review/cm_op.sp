@@ -1,87 +1,0 @@
-* apf review: CM loop offsets, integrator nodes and headroom at codes 0, 2 and 7
-
-* SUPPLIES AND REFERENCES
-.param code=0
-Vdd vdd 0 {vdd}
-Vrefs vrefs 0 {vdd}
-Iref vrefs iref 10u
-Vcm vcm 0 0.6
-
-* SOURCE: 1 kOhm a side, held at vcm
-Vsp sp vcm dc 0
-Esn sn vcm sp vcm -1
-Rsp sp inp 1k
-Rsn sn inn 1k
-
-* CODE PINS THROUGH 1 kOhm
-Vc0 c0s 0 {vdd*(code-2*floor(code/2))}
-Vc1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 c2s 0 {vdd*floor(code/4)}
-Rc0 c0s code0 1k
-Rc1 c1s code1 1k
-Rc2 c2s code2 1k
-
-* DEVICE UNDER TEST
-.include ../cells/apf_core.spice
-.include ../cells/apf_top.spice
-XDUT vdd 0 vcm iref code0 code1 code2 inp inn outp outn apf_top
-
-* WIRE LOAD ESTIMATES
-Cwbp xdut.xcore.bp 0 30f
-Cwbn xdut.xcore.bn 0 30f
-Cwop outp 0 20f
-Cwon outn 0 20f
-Cwvc xdut.vc 0 50f
-Cwrp xdut.repp 0 20f
-Cwrn xdut.repn 0 20f
-
-* LOAD: biased copy of apf_ota1 plus 50 fF a side, on a supply of its own
-* so that idd counts the IP alone
-Vddl vddl 0 {vdd}
-XLSW lst 0 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLREF lvt lvt lst vddl sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ILREF lvt 0 3.26u
-XLOAD vddl 0 outp outn lop lon lcmc lvt 0 0 0 apf_ota1
-Vlop lop 0 0.6
-Vlon lon 0 0.6
-XLCSW lcs 0 vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLC lcmc lcmc lcs vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ILC lcmc 0 1.63u
-CLp outp 0 50f
-CLn outn 0 50f
-
-.nodeset v(xdut.vc)=1.4
-
-.control
-set num_threads=1
-
-* Per loop: CM offset from vcm (mV), for rep also from the CM of the string
-* taps it is referred to, the integrator node x, its distance from
-* the mirror node y (the trim's centre) and the sense drains' headroom t - x
-* (V). The trim reaches zero near x - y = -0.3 V and the sense pair leaves
-* saturation below t - x = 0.1 V.
-foreach k 0 2 7
-  alterparam code=$k
-  reset
-  op
-  let cm_b_mv = 1000*((v(xdut.xcore.bp)+v(xdut.xcore.bn))/2-v(vcm))
-  let cm_out_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
-  let cm_rep_mv = 1000*((v(xdut.repp)+v(xdut.repn))/2-v(vcm))
-  let cm_rep_tap_mv = 1000*((v(xdut.repp)+v(xdut.repn)-v(xdut.xservo.s2p)-v(xdut.xservo.s2n))/2)
-  let x_b = v(xdut.xcore.xcmb.x)
-  let x_out = v(xdut.xcore.xcmo.x)
-  let x_rep = v(xdut.xcore.xrep.xcm.x)
-  let xy_b = x_b-v(xdut.xcore.xcmb.x.y)
-  let xy_out = x_out-v(xdut.xcore.xcmo.x.y)
-  let xy_rep = x_rep-v(xdut.xcore.xrep.xcm.x.y)
-  let hr_b = v(xdut.xcore.xcmb.x.t)-x_b
-  let hr_out = v(xdut.xcore.xcmo.x.t)-x_out
-  let hr_rep = v(xdut.xcore.xrep.xcm.x.t)-x_rep
-  foreach f cm_b_mv cm_out_mv cm_rep_mv cm_rep_tap_mv x_b x_out x_rep xy_b xy_out xy_rep hr_b hr_out hr_rep
-    let val = $f
-    echo "{$f}_c{$k} = $&val"
-  end
-  destroy all
-end
-.endc
-.end

@@ -1,144 +1,0 @@
-* apf review: CM loop gains by a Tian probe, and the loops' operating point
-
-* SUPPLIES AND REFERENCES
-.param code=0
-Vdd vdd 0 {vdd}
-Vrefs vrefs 0 {vdd}
-Iref vrefs iref 10u
-Vcm vcm 0 0.6
-
-* SOURCE: 1 kOhm a side, differential drive mirrored about vcm
-Vsp sp vcm dc 0 ac 0.5
-Esn sn vcm sp vcm -1
-Rsp sp inp 1k
-Rsn sn inn 1k
-
-* CODE PINS THROUGH 1 kOhm
-Vc0 c0s 0 {vdd*(code-2*floor(code/2))}
-Vc1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 c2s 0 {vdd*floor(code/4)}
-Rc0 c0s code0 1k
-Rc1 c1s code1 1k
-Rc2 c2s code2 1k
-
-* BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
-.include ../cells/apf_replica.spice
-XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
-XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail apf_servo
-XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
-XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
-XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
-XCN bn 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
-XCMB vdd 0 m3 vcm cmb_a vtail apf_cmfb_b
-XOTA2 vdd 0 inp inn bp bn outp outn cmo_b vtail enb0 enb1 enb2 apf_ota3
-XR4 outp outn m4 vc 0 enb0 enb1 enb2 apf_trires
-XCMO vdd 0 m4 vcm cmo_a vtail apf_cmfb_out
-XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
-XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
-XRP repp mr vc 0 apf_replica_trihalf
-XRN repn mr vc 0 apf_replica_trihalf
-XCMR vdd 0 repp repn vcm vcm cmr_a vtail apf_cmfb_rep
-
-* PROBES: a is the driving block's output, b the input it feeds.
-* The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
-* injection. A loop with two integrators starts near -180 deg, which cph can
-* report as +180, so a start above +90 deg is taken one turn lower, and the
-* margin is given in (-180, 180] deg.
-Vps vc vc_a dc 0 ac 0
-Ips 0 vc_a dc 0 ac 0
-Vpb cmb_b cmb_a dc 0 ac 0
-Ipb 0 cmb_a dc 0 ac 0
-Vpo cmo_b cmo_a dc 0 ac 0
-Ipo 0 cmo_a dc 0 ac 0
-Vpr cmr_b cmr_a dc 0 ac 0
-Ipr 0 cmr_a dc 0 ac 0
-
-* WIRE LOAD ESTIMATES
-Cwbp bp 0 30f
-Cwbn bn 0 30f
-Cwop outp 0 20f
-Cwon outn 0 20f
-Cwvc vc 0 50f
-Cwrp repp 0 20f
-Cwrn repn 0 20f
-
-* LOAD: biased copy of apf_ota1 plus 50 fF a side, on a supply of its own
-* so that idd counts the IP alone
-Vddl vddl 0 {vdd}
-XLSW lst 0 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLREF lvt lvt lst vddl sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ILREF lvt 0 3.26u
-XLOAD vddl 0 outp outn lop lon lcmc lvt 0 0 0 apf_ota1
-Vlop lop 0 0.6
-Vlon lon 0 0.6
-XLCSW lcs 0 vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLC lcmc lcmc lcs vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ILC lcmc 0 1.63u
-CLp outp 0 50f
-CLn outn 0 50f
-
-.nodeset v(vc)=1.4 v(vc_a)=1.4
-
-.control
-set num_threads=1
-
-* OPERATING POINT AT CODES 0, 2 AND 7
-foreach k 0 2 7
-  alterparam code=$k
-  reset
-  op
-  let cmoff_b = 1000*((v(bp)+v(bn))/2-v(vcm))
-  let cmoff_out = 1000*((v(outp)+v(outn))/2-v(vcm))
-  let cmoff_rep = 1000*((v(repp)+v(repn))/2-v(vcm))
-  let x_b = v(xcmb.x)
-  let x_out = v(xcmo.x)
-  let x_rep = v(xcmr.x)
-  let xy_b = v(xcmb.x)-v(xcmb.x.y)
-  let xy_out = v(xcmo.x)-v(xcmo.x.y)
-  let xy_rep = v(xcmr.x)-v(xcmr.x.y)
-  let hr_b = v(xcmb.x.t)-v(xcmb.x)
-  let hr_out = v(xcmo.x.t)-v(xcmo.x)
-  let hr_rep = v(xcmr.x.t)-v(xcmr.x)
-  let vc_op = v(vc)
-  echo "* code $k"
-  print cmoff_b cmoff_out cmoff_rep x_b x_out x_rep xy_b xy_out xy_rep hr_b hr_out hr_rep vc_op
-  destroy all
-end
-
-* CM LOOPS AT CODES 0 AND 7
-foreach k 0 7
-  alterparam code=$k
-  reset
-  foreach loop b o r
-    alter vp$loop acmag=1
-    ac dec 20 10 100meg
-    let tv = -v(cm{$loop}_a)/v(cm{$loop}_b)
-    set first = $curplot
-    alter vp$loop acmag=0
-    alter ip$loop acmag=1
-    ac dec 20 10 100meg
-    let ti = -(i(vp$loop)+1)/i(vp$loop)
-    let tvv = {$first}.tv
-    let loop = (tvv*ti-1)/(tvv+ti+2)
-    let loopdb = db(loop)
-    let loopdeg = 180/pi*cph(loop)
-    let startdeg = loopdeg[0]
-    if startdeg > 90
-      let loopdeg = loopdeg - 360
-    end
-    meas ac unity when loopdb=0
-    meas ac phase find loopdeg at=unity
-    let pm = 180+phase
-    if pm > 180
-      let pm = pm - 360
-    end
-    let dcgain = loopdb[0]
-    let ph10 = loopdeg[0]
-    echo "* CM loop $loop, code $k: unity at $&unity Hz, dc gain $&dcgain dB, phase at 10 Hz $&ph10"
-    echo "cmfb_pm_deg = $&pm"
-    alter ip$loop acmag=0
-    destroy all
-  end
-end
-.endc
-.end

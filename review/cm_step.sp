@@ -1,116 +1,0 @@
-* apf review: closed-loop CM steps of the three loops
-
-* SUPPLIES AND REFERENCES
-.param code=0
-Vdd vdd 0 {vdd}
-Vrefs vrefs 0 {vdd}
-Iref vrefs iref 10u
-Vcm vcm 0 0.6
-
-* SOURCE: 1 kOhm a side, differential drive mirrored about vcm
-Vsp sp vcm dc 0 ac 0.5
-Esn sn vcm sp vcm -1
-Rsp sp inp 1k
-Rsn sn inn 1k
-
-* CODE PINS THROUGH 1 kOhm
-Vc0 c0s 0 {vdd*(code-2*floor(code/2))}
-Vc1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 c2s 0 {vdd*floor(code/4)}
-Rc0 c0s code0 1k
-Rc1 c1s code1 1k
-Rc2 c2s code2 1k
-
-* BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
-.include ../cells/apf_replica.spice
-XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
-XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail apf_servo
-XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
-XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
-XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
-XCN bn 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
-XCMB vdd 0 m3 refb cmb_a vtail apf_cmfb_b
-XOTA2 vdd 0 inp inn bp bn outp outn cmo_b vtail enb0 enb1 enb2 apf_ota3
-XR4 outp outn m4 vc 0 enb0 enb1 enb2 apf_trires
-XCMO vdd 0 m4 refo cmo_a vtail apf_cmfb_out
-XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
-XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
-XRP repp mr vc 0 apf_replica_trihalf
-XRN repn mr vc 0 apf_replica_trihalf
-XCMR vdd 0 repp repn refp refn cmr_a vtail apf_cmfb_rep
-
-* REFERENCE STEPS of 1 mV at 20 us, one loop at a time
-.param sb=0 so=0 sr=0
-Vrb refb vcm dc 0 pulse(0 {sb} 20u 10n 10n 1 2)
-Vro refo vcm dc 0 pulse(0 {so} 20u 10n 10n 1 2)
-Vrp refp s2p dc 0 pulse(0 {sr} 20u 10n 10n 1 2)
-Vrn refn s2n dc 0 pulse(0 {sr} 20u 10n 10n 1 2)
-
-* PROBES: a is the driving block's output, b the input it feeds.
-* The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
-* injection. A loop with two integrators starts near -180 deg, which cph can
-* report as +180, so a start above +90 deg is taken one turn lower, and the
-* margin is given in (-180, 180] deg.
-Vps vc vc_a dc 0 ac 0
-Ips 0 vc_a dc 0 ac 0
-Vpb cmb_b cmb_a dc 0 ac 0
-Ipb 0 cmb_a dc 0 ac 0
-Vpo cmo_b cmo_a dc 0 ac 0
-Ipo 0 cmo_a dc 0 ac 0
-Vpr cmr_b cmr_a dc 0 ac 0
-Ipr 0 cmr_a dc 0 ac 0
-
-* WIRE LOAD ESTIMATES
-Cwbp bp 0 30f
-Cwbn bn 0 30f
-Cwop outp 0 20f
-Cwon outn 0 20f
-Cwvc vc 0 50f
-Cwrp repp 0 20f
-Cwrn repn 0 20f
-
-* LOAD: biased copy of apf_ota1 plus 50 fF a side, on a supply of its own
-* so that idd counts the IP alone
-Vddl vddl 0 {vdd}
-XLSW lst 0 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLREF lvt lvt lst vddl sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ILREF lvt 0 3.26u
-XLOAD vddl 0 outp outn lop lon lcmc lvt 0 0 0 apf_ota1
-Vlop lop 0 0.6
-Vlon lon 0 0.6
-XLCSW lcs 0 vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLC lcmc lcmc lcs vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ILC lcmc 0 1.63u
-CLp outp 0 50f
-CLn outn 0 50f
-
-.nodeset v(vc)=1.4 v(vc_a)=1.4
-
-.control
-set num_threads=1
-
-* Overshoot of each loop's CM over a 1 mV step of its reference, against the
-* margin the stab bench prints: a second-order loop gives about 13 % at 55
-* deg and 9 % at 60 deg.
-foreach k 0 7
-  alterparam code=$k
-  foreach loop b o r
-    alterparam sb=0
-    alterparam so=0
-    alterparam sr=0
-    alterparam s$loop=1m
-    reset
-    tran 20n 60u 0 20n
-    let e_b = (v(bp)+v(bn))/2
-    let e_o = (v(outp)+v(outn))/2
-    let e_r = (v(repp)+v(repn))/2
-    meas tran base avg e_$loop from=15u to=20u
-    meas tran peak max e_$loop from=20u to=60u
-    meas tran final avg e_$loop from=55u to=60u
-    let over = 100*(peak-final)/(final-base)
-    echo "cm_overshoot_pct_{$loop}_c{$k} = $&over"
-    destroy all
-  end
-end
-.endc
-.end

@@ -33,7 +33,7 @@ that `make gmid` builds from ngspice sweeps (`doc/gmid/`).
  +-----------------------------------------------------------------------+
 ```
 
-OTA1 drives R3 in parallel with C (11 pF a side), so b = in/(1 + s R_M C).
+OTA1 drives R3 in parallel with C (11.6 pF of MIM a side), so b = in/(1 + s R_M C).
 OTA2 takes 2b - in into R4, which is the all-pass. Every slice is nine unit
 cells in groups of weight 2 (always on), 1, 2 and 4; a code bit switches its
 group's tails and output sources with the same PMOS switch that every unit
@@ -44,30 +44,33 @@ one unit to one unit at every code and VC stays put as the code changes.
 
 Figures from the schematic (transistors, no layout yet), from
 `signoff run signoff/apf.toml` (benches ac, tran and stab at each corner, and
-30 fixed-seed mismatch samples of ac at tt). `make` prints the tt column.
+30 fixed-seed mismatch samples of ac at tt). `make` prints signoff's own table
+of the tt column.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f0_nearest | ac.f0_near_mhz | 0.85 to 1.15 MHz | 0.950 | 0.921 | 0.970 | met |
-| f0_code0 | ac.f0_code0_mhz | at most 0.5 MHz, tt | 0.479 | | | met |
-| f0_code7 | ac.f0_code7_mhz | at least 2 MHz, tt | 2.089 | | | met |
-| flatness | ac.flat_db | at most 0.5 dB | 0.190 | 0.415 | 0.457 | met |
-| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | 0.11 to 12.12 | | | missed (18 of 30), pending |
-| noise | ac.noise_nv | at most 90 nV/rtHz | 102.6 | 83.6 | 121.0 | missed, pending |
-| thd | tran.thd_pct | at most 1 % | 0.98 | 1.65 | 0.67 | missed at ss_cold, pending |
-| function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | -0.05 | | | met |
-| function_lag_tt | tran.lag_deg | 82 to 99.3 deg, tt | 93.3 | | | met |
-| function_gain | tran.gain_db | -0.5 to 0.5 dB | -0.05 | 0.07 | -0.20 | met |
-| function_lag | tran.lag_deg | 82 to 99.3 deg | 93.3 | 95.2 | 92.0 | met |
-| servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 74.0 | 75.7 | 69.6 | met |
-| cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 62.1 | 62.3 | 54.8 | missed at ff_hot (rep loop, code 0), pending |
-| settling | tran.settle_us, worst of three | at most 20 us | 15.1 | 16.7 | 23.2 | missed at ff_hot, pending |
-| supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 231.6 | | | met |
+| f0_nearest | ac.f0_near_mhz | 0.85 to 1.15 MHz | 0.965 | 0.948 | 0.982 | met |
+| f0_code0 | ac.f0_code0_mhz | at most 0.5 MHz, tt | 0.489 | | | met |
+| f0_code7 | ac.f0_code7_mhz | at least 2 MHz, tt | 2.105 | | | met |
+| flatness | ac.flat_db | at most 0.5 dB | 0.234 | 0.177 | 0.486 | met |
+| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | 0.17 to 27.95 | | | missed (16 of 30), pending |
+| noise | ac.noise_nv | at most 90 nV/rtHz | 75.6 | 61.0 | 88.8 | met |
+| thd | tran.thd_pct | at most 1 % | 0.99 | 1.59 | 0.75 | missed at ss_cold, pending |
+| function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | -0.08 | | | met |
+| function_lag_tt | tran.lag_deg | 82 to 99.3 deg, tt | 92.4 | | | met |
+| function_gain | tran.gain_db | -0.5 to 0.5 dB | -0.08 | -0.07 | -0.12 | met |
+| function_lag | tran.lag_deg | 82 to 99.3 deg | 92.4 | 93.5 | 91.3 | met |
+| servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 76.9 | 76.9 | 75.2 | met |
+| cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 59.6 | 60.3 | 54.9 | missed at ff_hot (rep loop, code 0), pending |
+| settling | tran.settle_us, worst of three | at most 20 us | 14.7 | 17.2 | 15.9 | met |
+| supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 278.1 | | | met |
 
-Stretch rows: flatness 0.190 / 0.415 / 0.457 dB against 0.25 dB, noise against
-60 nV/rtHz, both printed by the same run. The rows of the Verilog-A model, the
-control logic and its flow have no bench yet and stand in `signoff/pending`
-with the layout, the planted faults and the datasheet.
+Stretch rows: flatness 0.234 / 0.177 / 0.486 dB against 0.25 dB, noise
+75.6 / 61.0 / 88.8 nV/rtHz against 60, both printed by the same run. The b and
+rep CM loops' margins are not a valid figure of those loops (see the design
+notes, "The rising phase of the CM loops in the stab bench"). The rows of the
+Verilog-A model, the control logic and its flow have no bench yet and stand in
+`signoff/pending` with the layout, the planted faults and the datasheet.
 
 ## Use
 
@@ -75,7 +78,7 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the whole circuit at tt (benches ac, tran, stab) and prints the results table |
+| `make` | Runs the whole circuit at tt (benches ac, tran, stab) and prints signoff's table of the results |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what is missing (ngspice and make from Debian, pytest from
@@ -93,7 +96,8 @@ Longer records, not run by CI:
 |---|---|
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, and the kit's mismatch slope from a fixed-seed sample |
 | `make plot` | `doc/figures/code_sweep.png` from the tt run of the ac bench (needs matplotlib, which `.ci/run` does not install) |
-| `make review` | The review runs of `doc/design_review.rst`, recorded in `doc/review_runs.rst` |
+| `make review` | The review runs of `doc/design_review.rst`, with a 30-sample mismatch run that takes each sample apart, recorded in `doc/review_runs.rst` |
+| `make crossings` | ac, tran and stab once at each crossing of the specification's ranges (`review/crossings.toml`), recorded in `doc/crossings.rst`; `make -j2 crossings` runs two corners at a time |
 
 ## Pins
 
