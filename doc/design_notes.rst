@@ -212,8 +212,9 @@ the triode mid-points, lose their input until VC rises at 10 to 14 us. Power-on
 holds driven by an RC timer brought settling to 20 to 28 us at tt and 32 us at
 ss_cold, still short. The cells therefore keep the first servo and CM loops,
 with the unit above, until power-up is solved. Those cells and their block
-benches are not in the project; the sizes are given here so that the next
-attempt starts from them.
+benches are not in the current tree; they stand in the project's history
+(commit 924f169), and the sizes are given here so that the next attempt starts
+from them.
 
 Servo target scaled by a tail ratio
 -----------------------------------
