@@ -28,7 +28,7 @@ specification sets it at typical only.
 
 
 def own_corners(config: Path):
-    return [corner["name"] for corner in tomllib.loads(config.read_text()).get("corner", [])]
+    return tomllib.loads(config.read_text()).get("corner", [])
 
 
 def read_table(path: Path):
@@ -61,7 +61,8 @@ def main(argv=None) -> int:
     parser.add_argument("out", type=Path)
     args = parser.parse_args(argv)
 
-    corners = own_corners(args.config)
+    definitions = own_corners(args.config)
+    corners = [corner["name"] for corner in definitions]
     if not corners:
         sys.exit(f"crossings_table: {args.config} defines no corner of its own")
     tables, failed = {}, []
@@ -81,17 +82,21 @@ def main(argv=None) -> int:
     limits = {row: entry["Limit"] for table in tables.values() for row, entry in table.items()}
 
     text = [HEADER]
-    for corner in corners:
-        text.append(f"{corner}\n{'-' * len(corner)}\n\n")
-        if corner in failed:
-            text.append("The run left no table: see its log under build/crossings.\n\n")
-            continue
-        text.append(".. list-table::\n   :header-rows: 1\n   :widths: 40 20 10 30\n\n")
-        text.append("   * - Row\n     - Limit\n     - Unit\n     - Value (status)\n")
-        for row in order:
-            text.append(f"   * - {row}\n     - {limits[row]}\n     - {units[row]}\n"
-                        f"     - {cell_text(tables[corner].get(row))}\n")
-        text.append("\n")
+    text.append(".. list-table::\n   :header-rows: 1\n\n   * - Corner\n     - Process\n"
+                "     - Supply (V)\n     - Temperature (C)\n     - Resistors and capacitors\n")
+    for corner in definitions:
+        text.append(f"   * - {corner['name']}\n     - {corner['process']}\n     - {corner['vdd']}\n"
+                    f"     - {corner['temp']}\n     - {corner.get('res', 'typical')}\n")
+    text.append("\n")
+    for corner in failed:
+        text.append(f"The run at {corner} left no table: see its log under build/crossings.\n\n")
+    widths = " ".join(["30", "14", "8"] + ["9"] * len(corners))
+    text.append(f".. list-table::\n   :header-rows: 1\n   :widths: {widths}\n\n")
+    text.append("   * - Row\n     - Limit\n     - Unit\n")
+    text += [f"     - {corner}\n" for corner in corners]
+    for row in order:
+        text.append(f"   * - {row}\n     - {limits[row]}\n     - {units[row]}\n")
+        text += [f"     - {cell_text(tables[corner].get(row))}\n" for corner in corners]
     args.out.write_text("".join(text).rstrip() + "\n")
     return 1 if failed else 0
 

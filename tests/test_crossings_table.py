@@ -46,7 +46,7 @@ def test_each_corner_gets_its_values(tmp_path):
     result, out = run(tmp_path)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    assert text.index("hot\n---") < text.index("cold\n----")
+    assert text.index("     - hot\n") < text.index("     - cold\n")
     assert text.count("102.56 (missed)") == 2
     assert text.count("0.94977 (met)") == 2
 
@@ -56,7 +56,7 @@ def test_missing_corner_is_written_and_fails(tmp_path):
     result, out = run(tmp_path)
     assert result.returncode == 1
     assert "cold: " in result.stderr
-    assert "The run left no table" in out.read_text()
+    assert "The run at cold left no table" in out.read_text()
 
 
 def test_garbled_table_fails(tmp_path):
