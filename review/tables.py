@@ -124,7 +124,7 @@ def dv_table(dv: Figures) -> str:
 # NOISE
 
 def noise_table(noise: Figures) -> str:
-    groups = [("Input pair", "pair"), ("NMOS diode", "diode"), ("Mirror output", "mirror"),
+    groups = [("Input pair", "pair"), ("NMOS diode with Rs", "diode"), ("Mirror output with Rs", "mirror"),
               ("Output source", "source"), ("Tail and switch", "tail"),
               ("Triodes R3", "r3"), ("Triodes R4", "r4"), ("CM loops", "cm_loops"),
               ("Replica and servo", "replica_servo"), ("Bias", "bias"),
