@@ -195,6 +195,52 @@ droop at 10 MHz at ff_hot, so the mirrors are 2.5 um wide. The triode units of
 four times the area cost another 0.05 dB at ff_hot. R4 is 45 um2, above the
 32 um2 of the plan's triode mismatch finding.
 
+Attempts at the missed rows
+---------------------------
+
+Each attempt is a schematic run of the whole circuit; the numbering continues
+over the project's history so that three attempts can be counted.
+
+- Noise (limit 90 nV/rtHz). First circuit: 102.6 / 83.6 / 121.0 (tt / ss_cold /
+  ff_hot). Attempt 1: Rs of 137 kOhm with 0.84/1.2 mirrors, 69.5 at tt, but
+  f0 fell 6 % and the replica stopped tracking. Attempt 2: 5/0.5 mirrors,
+  76.2 / 61.4 / 88.7. Attempt 3, in the cells: 75.6 / 61.0 / 88.8, met at every
+  corner (sign-off run). The pairs now carry 28 to 31 % of the output noise
+  power and the mirrors with their Rs about 38 to 42 % (review bench
+  noisetable).
+- THD (limit 1 %). First circuit: 0.98 / 1.65 / 0.67 %. HD3 split (review
+  bench unit_hd3, 100 mVpp at 1 MHz): a pair unit gives 0.42 % at tt and 0.66 %
+  at ss_cold, a triode unit 0.10 %, so the pairs carry the HD3 and the whole
+  circuit gives about 2.3 times one pair's figure. Attempt 1: the first cut of
+  the new unit, 1.28 % at tt at code 3. Attempt 2: triode units of four times
+  the area with 5/0.5 mirrors, 0.97 / 1.51 / 0.72 %, the best at ss_cold.
+  Attempt 3, in the cells: 0.99 / 1.59 / 0.75 %. With the new CM loops that
+  are not in the cells the ss_cold figure fell to 1.20 to 1.28 %, because the
+  out CM had settled earlier in the record. A CTAT part of the unit current
+  was not tried: a Vgs over a poly resistor rises only about 30 % at -40 C,
+  short of the roughly doubled current density the pairs would need there.
+  The row stays pending with 1.51 % as its best figure.
+- Flatness over mismatch (limit 0.8 dB, 30 samples). Attempt 1, the first
+  30-sample run: up to 16 dB, one sample inverted. Attempt 2, replica body of
+  large devices and pair arrays: up to 11.2 dB, 24 samples above. Attempt 3,
+  larger servo load mirror and replica sources: up to 12.1 dB, 18 above (all
+  in the first round above). Attempt 4, the new servo on the first unit and
+  CM loops: 0.26 to 11.0 dB, 12 above, the worst samples being out-of-trim
+  samples of the out loop rather than the servo. Attempt 5, in the cells: 0.17
+  to 27.95 dB, 16 above. Sample 7 has the out loop out of trim (its integrator
+  at 0.1 mV, out CM +381 mV); the others carry the servo's comparison error
+  (3.6 % sigma) and the replica's offset (``make review`` mismatch run,
+  doc/review_runs.rst). The row stays pending; the servo, out loop and replica
+  source split that address it are in the section below, and chopping stays
+  the redesign that the plan keeps for this case.
+- CM loop margin (limit 55 deg). First circuit: 54.8 deg, rep loop at ff_hot,
+  code 0. In the cells: 54.9 deg at the same place, with the b and rep margins
+  not valid (see "The rising phase of the CM loops in the stab bench"). The new
+  CM loops, not in the cells, gave 64 deg or more at every corner and code.
+- Settling (limit 20 us). First circuit: 23.2 us at ff_hot. In the cells:
+  14.7 / 17.2 / 15.9 us, met; the unit's larger current settles the loops
+  faster.
+
 Servo, CM loops and replica sources: tried, not in the cells
 ============================================================
 
