@@ -254,9 +254,18 @@ ff_hot (tran bench), and at tt its tone was still 9.8 dB low at 35 us, which
 breaks the function rows that are met. The servo's 4000 um2 input gates couple
 rep up to 1.8 V during the supply ramp, the servo is cut off while rep is high,
 VC stays near 0.5 V, the triodes stay off and the b and out loops, which sense
-the triode mid-points, lose their input until VC rises at 10 to 14 us. Power-on
-holds driven by an RC timer brought settling to 20 to 28 us at tt and 32 us at
-ss_cold, still short. The cells therefore keep the first servo and CM loops,
+the triode mid-points, lose their input until VC rises at 10 to 14 us. The
+servo's other two inputs kick the string taps up the same way (1.33 V at 1 us),
+and while VC is low the replica's output swings about 1 V, so the rep loop's
+weak-inversion sense reads the lower side and holds rep near 0.86 V. Power-on
+holds from an RC timer (0.8 MOhm into 5 pF) that tie rep and the taps to vcm,
+pull VC to vdd and clamp the servo's first stage for about 4 us, and
+precharge the R3 mid-point for 2 us, brought settling to 24.1 to 26.7 us at tt,
+31.8 to 32 us at ss_cold, 32 to 35 us at ff_hot and 26 to 30 us at sf and fs.
+VC then comes down from vdd at about 35 mV/us, which sets the time at tt and
+ff_hot. The holds left flat_db unchanged (within 0.001 dB at tt and ff_hot).
+The rep loop of that circuit also had only 48.4 deg at tt and 44.0 deg at
+ff_hot once the replica's trim carried half the source current. The cells therefore keep the first servo and CM loops,
 with the unit above, until power-up is solved. Those cells and their block
 benches are not in the current tree; they stand in the project's history
 (commit 924f169), and the sizes are given here so that the next attempt starts
