@@ -126,11 +126,11 @@ through 1 kOhm, and adds wire-load estimates (30 fF on b, 20 fF on out and rep,
 The settling band is 1 mV on VC, 1 mV on the b and out CMs averaged over one
 tone period, and 5 mV on the rep CM.
 
-Run time on one thread at tt, measured with `signoff sim` on this machine:
-ac 73 s, tran 80 to 90 s, stab about 70 s (ss_cold runs take two to three
-times as long). Two `.ci/run`s on clean clones of the same circuit took 7.9 and
-14.7 minutes of wall time on 8 cores (56 and 102 CPU minutes; the machine's
-load differed), most of it the 30 mismatch samples of ac.
+Run time on one thread at tt, measured with `signoff sim` on this machine while
+other simulations shared it: ac about 2 min, tran about 3 min, stab about
+4 min (ss_cold runs take two to three times as long). `.ci/run` on a clean
+clone of these cells took 10.9 minutes of wall time on 8 cores (77 CPU
+minutes), most of it the 30 mismatch samples of ac.
 
 ## Files
 
@@ -139,6 +139,7 @@ load differed), most of it the 30 mismatch samples of ac.
 | `cells/` | One block a file: apf_ota, apf_trires, apf_cmfb, apf_replica, apf_servo, apf_bias, apf_core, apf_top |
 | `benches/` | The three benches and their posts |
 | `python/apftools/` | Raw-file reader, response and tone measurements, gm/ID tables |
+| `review/` | Review decks and configurations: `review.toml` (`make review`), `unit.toml` (unit cell, HD3 split, replica offset), `crossings.toml` (`make crossings`) |
 | `tests/` | Unit tests of the measurement code; inputs in `tests/cases/` |
 | `signoff/` | `apf.toml`, the locked `apf.limits.toml` and `pending` |
 | `doc/` | Design review, design notes, review runs, gm/ID tables, figures |
