@@ -4,9 +4,9 @@
 * STRING
 * Matched sources feed the string, so vcm carries only their mismatch.
 * dv = 2 Ra I = 29 mV at tt. The 2dv taps sit 2(1 + c) dv apart, with Rb
-* shorter than Ra. c = -1 % is one fixed ratio that folds the chord
+* 1 % longer than Ra. c = +0.5 % is one fixed ratio that folds the chord
 * compression at dv and the replica array's gm against the unit; it is set
-* between the low-frequency gain at ss_cold and the 10 MHz droop at ff_hot.
+* between the low-frequency gain and the 10 MHz droop at ff_hot.
 XIS s2p vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.35 l=10.1
 XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.35 l=10.1
