@@ -192,8 +192,17 @@ Mirror width against the out pole
 
 5 um mirrors tracked the replica best, but 27 drains of OTA2 on out deepen the
 droop at 10 MHz at ff_hot, so the mirrors are 2.5 um wide. The triode units of
-four times the area cost another 0.05 dB at ff_hot. R4 is 45 um2, above the
+four times the area cost another 0.05 dB at ff_hot (ac bench, schematic). R4 is 45 um2, above the
 32 um2 of the plan's triode mismatch finding.
+
+The stab bench's copy of C
+--------------------------
+
+The stab bench joins the blocks itself so that it can cut each loop, and its
+copy of C stayed at the first circuit's 70 x 70 um after the core's MIM grew to
+75.5 x 75.5 um. The b loop and the servo were then judged with 1.5 pF less on
+b than the core carries. Fix: the copy follows the core. Any change of C in
+apf_core must be made in benches/stab.sp too.
 
 Attempts at the missed rows
 ---------------------------

@@ -61,7 +61,7 @@ of the tt column.
 | function_gain | tran.gain_db | -0.5 to 0.5 dB | -0.08 | -0.07 | -0.12 | met |
 | function_lag | tran.lag_deg | 82 to 99.3 deg | 92.4 | 93.5 | 91.3 | met |
 | servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 76.9 | 76.9 | 75.2 | met |
-| cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 59.6 | 60.3 | 54.9 | missed at ff_hot (rep loop, code 0), pending |
+| cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 59.6 | 60.6 | 54.9 | missed at ff_hot (rep loop, code 0), pending |
 | settling | tran.settle_us, worst of three | at most 20 us | 14.7 | 17.2 | 15.9 | met |
 | supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 278.1 | | | met |
 
