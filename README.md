@@ -128,9 +128,9 @@ tone period, and 5 mV on the rep CM.
 
 Run time on one thread at tt, measured with `signoff sim` on this machine while
 other simulations shared it: ac about 2 min, tran about 3 min, stab about
-4 min (ss_cold runs take two to three times as long). `.ci/run` on a clean
-clone of these cells took 10.9 minutes of wall time on 8 cores (77 CPU
-minutes), most of it the 30 mismatch samples of ac.
+4 min (ss_cold runs take two to three times as long). Two `.ci/run`s on
+clean clones of these cells took 10.9 and 9.4 minutes of wall time on 8 cores
+(77 and 67 CPU minutes), most of it the 30 mismatch samples of ac.
 
 ## Files
 
