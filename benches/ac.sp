@@ -27,8 +27,8 @@ Rc2 c2s code2 1k
 XDUT vdd 0 vcm iref code0 code1 code2 inp inn outp outn apf_top
 
 * WIRE LOAD ESTIMATES
-Cwbp xdut.xcore.bp 0 30f
-Cwbn xdut.xcore.bn 0 30f
+Cwbp xdut.bp 0 30f
+Cwbn xdut.bn 0 30f
 Cwop outp 0 20f
 Cwon outn 0 20f
 Cwvc xdut.vc 0 50f

@@ -27,8 +27,8 @@ Rc2 c2s code2 1k
 XDUT vdd 0 vcm iref code0 code1 code2 inp inn outp outn apf_top
 
 * WIRE LOAD ESTIMATES
-Cwbp xdut.xcore.bp 0 30f
-Cwbn xdut.xcore.bn 0 30f
+Cwbp xdut.bp 0 30f
+Cwbn xdut.bn 0 30f
 Cwop outp 0 20f
 Cwon outn 0 20f
 Cwvc xdut.vc 0 50f
@@ -92,12 +92,12 @@ echo $near > code_near.txt
 * of the supplies for the initial operating point.
 alterparam code=$near
 reset
-save v(sp) v(sn) v(outp) v(outn) v(xdut.vc) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.repp) v(xdut.repn)
+save v(sp) v(sn) v(outp) v(outn) v(xdut.vc) v(xdut.bp) v(xdut.bn) v(xdut.repp) v(xdut.repn)
 tran 4n 35u 0 4n uic
 let vsrc = v(sp)-v(sn)
 let vout = v(outp)-v(outn)
 let vc = v(xdut.vc)
-let cm_b = (v(xdut.xcore.bp)+v(xdut.xcore.bn))/2
+let cm_b = (v(xdut.bp)+v(xdut.bn))/2
 let cm_out = (v(outp)+v(outn))/2
 let cm_rep = (v(xdut.repp)+v(xdut.repn))/2
 write tran_near.raw vsrc vout vc cm_b cm_out cm_rep
@@ -108,12 +108,12 @@ foreach k 0 7
   alterparam code=$k
   alterparam tone=0
   reset
-  save v(sp) v(sn) v(outp) v(outn) v(xdut.vc) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.repp) v(xdut.repn) i(vdd)
+  save v(sp) v(sn) v(outp) v(outn) v(xdut.vc) v(xdut.bp) v(xdut.bn) v(xdut.repp) v(xdut.repn) i(vdd)
   tran 20n 32u 0 20n uic
   let vsrc = v(sp)-v(sn)
   let vout = v(outp)-v(outn)
   let vc = v(xdut.vc)
-  let cm_b = (v(xdut.xcore.bp)+v(xdut.xcore.bn))/2
+  let cm_b = (v(xdut.bp)+v(xdut.bn))/2
   let cm_out = (v(outp)+v(outn))/2
   let cm_rep = (v(xdut.repp)+v(xdut.repn))/2
   write tran_code{$k}.raw vsrc vout vc cm_b cm_out cm_rep

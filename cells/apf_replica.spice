@@ -2,7 +2,6 @@
 
 .include apf_ota.spice
 .include apf_trires.spice
-.include apf_cmfb.spice
 
 * PAIR DEVICE ARRAY
 * Eight parallel strings of eight signal-unit pair devices in series: the
@@ -105,10 +104,9 @@ XT10 a gate k11 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.
 XT11 k11 gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
-.subckt apf_replica vdd vss dvp dvn repp repn vcm vc vtail vbn
+.subckt apf_replica vdd vss dvp dvn repp repn cmr vc vtail
 XU0 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XU1 vdd vss dvp dvn repp repn cmr vtail apf_replica_unit
 XRP repp mr vc vss apf_replica_trihalf
 XRN repn mr vc vss apf_replica_trihalf
-XCM vdd vss repp repn vcm cmr vtail vbn apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=0.84 lmc=8
 .ends

@@ -27,8 +27,8 @@ Rc2 c2s code2 1k
 XDUT vdd 0 vcm iref code0 code1 code2 inp inn outp outn apf_top
 
 * WIRE LOAD ESTIMATES
-Cwbp xdut.xcore.bp 0 30f
-Cwbn xdut.xcore.bn 0 30f
+Cwbp xdut.bp 0 30f
+Cwbn xdut.bn 0 30f
 Cwop outp 0 20f
 Cwon outn 0 20f
 Cwvc xdut.vc 0 50f
@@ -67,12 +67,12 @@ echo "comp_err_pct = $&comp_err_pct"
 echo "vc_v = $&vc_v"
 
 * CM LOOPS: offsets and integrator nodes
-let cm_b_mv = 1e3*((v(xdut.xcore.bp)+v(xdut.xcore.bn))/2-vcm)
+let cm_b_mv = 1e3*((v(xdut.bp)+v(xdut.bn))/2-vcm)
 let cm_out_mv = 1e3*((v(outp)+v(outn))/2-vcm)
 let cm_rep_mv = 1e3*((v(xdut.repp)+v(xdut.repn))/2-vcm)
-let x_b_mv = 1e3*v(xdut.xcore.xcmb.cx)
-let x_out_mv = 1e3*v(xdut.xcore.xcmo.cx)
-let x_rep_mv = 1e3*v(xdut.xcore.xrep.xcm.cx)
+let x_b_mv = 1e3*v(xdut.xcmb.cx)
+let x_out_mv = 1e3*v(xdut.xcmo.cx)
+let x_rep_mv = 1e3*v(xdut.xcmr.cx)
 echo "cm_b_mv = $&cm_b_mv"
 echo "cm_out_mv = $&cm_out_mv"
 echo "cm_rep_mv = $&cm_rep_mv"
@@ -81,7 +81,7 @@ echo "x_out_mv = $&x_out_mv"
 echo "x_rep_mv = $&x_rep_mv"
 
 * DIFFERENTIAL OFFSETS
-let off_b_mv = 1e3*(v(xdut.xcore.bp)-v(xdut.xcore.bn))
+let off_b_mv = 1e3*(v(xdut.bp)-v(xdut.bn))
 let off_out_mv = 1e3*(v(outp)-v(outn))
 echo "off_b_mv = $&off_b_mv"
 echo "off_out_mv = $&off_out_mv"

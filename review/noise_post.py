@@ -26,9 +26,9 @@ GROUPS = ["pair", "diode", "mirror", "source", "tail", "r3", "r4", "cm_loops",
 OTA_BODY = {"xm3": "diode", "xm4": "diode", "xm5": "mirror", "xm6": "mirror",
             "xm7": "source", "xm8": "source", "xmt": "tail", "xswt": "tail", "xsws": "tail",
             "xr3": "diode", "xr4": "diode", "xr5": "mirror", "xr6": "mirror"}
-CORE = {"xr3": "r3", "xr4": "r4", "xcmb": "cm_loops", "xcmo": "cm_loops",
-        "xrep": "replica_servo"}
-TOP = {"xbias": "bias", "xservo": "replica_servo"}
+CORE = {"xr3": "r3", "xr4": "r4", "xrep": "replica_servo"}
+TOP = {"xbias": "bias", "xservo": "replica_servo", "xcmb": "cm_loops",
+       "xcmo": "cm_loops", "xcmr": "replica_servo"}
 BENCH = {"rsp": "source_res", "rsn": "source_res", "xload": "load", "xlsw": "load",
          "xlref": "load", "xlcsw": "load", "xlc": "load"}
 

@@ -27,8 +27,8 @@ Rc2 c2s code2 1k
 XDUT vdd 0 vcm iref code0 code1 code2 inp inn outp outn apf_top
 
 * WIRE LOAD ESTIMATES
-Cwbp xdut.xcore.bp 0 30f
-Cwbn xdut.xcore.bn 0 30f
+Cwbp xdut.bp 0 30f
+Cwbn xdut.bn 0 30f
 Cwop outp 0 20f
 Cwon outn 0 20f
 Cwvc xdut.vc 0 50f
@@ -62,8 +62,8 @@ Ee0 pe0 0 xdut.enb0 0 1
 Ee1 pe1 0 xdut.enb1 0 1
 Ee2 pe2 0 xdut.enb2 0 1
 
-Ep3 p3s 0 xdut.xcore.bp 0 1
-En3 n3s 0 xdut.xcore.bn 0 1
+Ep3 p3s 0 xdut.bp 0 1
+En3 n3s 0 xdut.bn 0 1
 Vp3 p3s p3 dc 0 ac 0.5
 Vn3 n3s n3 dc 0 ac 0.5 180
 XPR3 p3 n3 pm3 pvc 0 pe0 pe1 pe2 apf_trires
@@ -94,11 +94,11 @@ foreach k 0 2 7
 
   * COMMON MODES AND VC
   let vcm = v(vcm)
-  let cm_b = 1e3*((v(xdut.xcore.bp)+v(xdut.xcore.bn))/2-vcm)
+  let cm_b = 1e3*((v(xdut.bp)+v(xdut.bn))/2-vcm)
   let cm_out = 1e3*((v(outp)+v(outn))/2-vcm)
   let cm_rep = 1e3*((v(xdut.repp)+v(xdut.repn))/2-vcm)
-  let mid3 = 1e3*(v(xdut.xcore.m3)-vcm)
-  let mid4 = 1e3*(v(xdut.xcore.m4)-vcm)
+  let mid3 = 1e3*(v(xdut.m3)-vcm)
+  let mid4 = 1e3*(v(xdut.m4)-vcm)
   let vc = v(xdut.vc)
   let dv = 1e3*(v(xdut.dvp)-v(xdut.dvn))
   let rep = 1e3*(v(xdut.repp)-v(xdut.repn))

@@ -19,10 +19,10 @@ SUPPLY = "vdd"
 BLOCKS = [
     ("ota1", "xdut.xcore.xota1."),
     ("ota2", "xdut.xcore.xota2."),
-    ("cm_rep", "xdut.xcore.xrep.xcm."),
+    ("cm_rep", "xdut.xcmr."),
     ("replica", "xdut.xcore.xrep."),
-    ("cm_b", "xdut.xcore.xcmb."),
-    ("cm_out", "xdut.xcore.xcmo."),
+    ("cm_b", "xdut.xcmb."),
+    ("cm_out", "xdut.xcmo."),
     ("servo", "xdut.xservo."),
     ("bias", "xdut.xbias."),
     ("load", ""),

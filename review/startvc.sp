@@ -27,8 +27,8 @@ Rc2 c2s code2 1k
 XDUT vdd 0 vcm iref code0 code1 code2 inp inn outp outn apf_top
 
 * WIRE LOAD ESTIMATES
-Cwbp xdut.xcore.bp 0 30f
-Cwbn xdut.xcore.bn 0 30f
+Cwbp xdut.bp 0 30f
+Cwbn xdut.bn 0 30f
 Cwop outp 0 20f
 Cwon outn 0 20f
 Cwvc xdut.vc 0 50f
@@ -62,10 +62,10 @@ set num_threads=1
 foreach k 0 2 7
   alterparam code=$k
   reset
-  save v(xdut.vc) v(xdut.xcore.bp) v(xdut.xcore.bn) v(outp) v(outn) v(xdut.repp) v(xdut.repn)
+  save v(xdut.vc) v(xdut.bp) v(xdut.bn) v(outp) v(outn) v(xdut.repp) v(xdut.repn)
   tran 20n 30u
   let vc = v(xdut.vc)
-  let cm_b = (v(xdut.xcore.bp)+v(xdut.xcore.bn))/2
+  let cm_b = (v(xdut.bp)+v(xdut.bn))/2
   let cm_out = (v(outp)+v(outn))/2
   let cm_rep = (v(xdut.repp)+v(xdut.repn))/2
   write startvc_code{$k}.raw vc cm_b cm_out cm_rep
