@@ -48,7 +48,7 @@ review:
 	@mkdir -p build/review
 	signoff sim review/review.toml op dvsweep noisetable startvc --corner tt --schematic --samples 0 -j 2 --out build/review/tt
 	signoff sim review/review.toml dvsweep --corner ss_cold --samples 0 --out build/review/ss_cold
-	signoff sim review/review.toml dvsweep --corner ff_hot --samples 0 --out build/review/ff_hot
+	signoff sim review/review.toml dvsweep poles --corner ff_hot --samples 0 -j 2 --out build/review/ff_hot
 	signoff sim review/review.toml mismatch --corner tt --samples 30 -j 4 --out build/review/mismatch || true
 	$(PYTHON) review/tables.py build/review > build/review/tables.rst || (cat build/review/tables.rst; exit 1)
 	@cat build/review/tables.rst

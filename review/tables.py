@@ -121,6 +121,16 @@ def dv_table(dv: Figures) -> str:
                           for label, name, digits in quantities])
 
 
+# POLES
+
+def poles_table(poles: Figures) -> str:
+    quantities = [("Out resistance, differential (kOhm)", "out_res_kohm", 2),
+                  ("Out pole (MHz)", "out_pole_mhz", 1), ("Slice mirror pole (MHz)", "mirror_pole_mhz", 1)]
+    header = ["Quantity"] + [f"Code {code}" for code in CODES]
+    return table(header, [[label] + [poles.text(f"{name}_code{code}", digits) for code in CODES]
+                          for label, name, digits in quantities])
+
+
 # NOISE
 
 def noise_table(noise: Figures) -> str:
@@ -189,12 +199,14 @@ def main(argv=None) -> int:
     noise = figures("noisetable", "tt")
     start = figures("startvc", "tt")
     sweeps = {corner: figures("dvsweep", corner) for corner in DV_CORNERS}
+    poles = figures("poles", "ff_hot")
 
     settled, currents, supply = op_tables(op)
     sections = [("Operating point, tt", settled), ("Unit currents, tt", currents),
                 ("Supply current by block, tt", supply)]
     sections += [(f"String voltage sweep, code 2, {corner}", dv_table(sweep))
                  for corner, sweep in sweeps.items()]
+    sections.append(("Out and slice mirror poles, ff_hot", poles_table(poles)))
     sections += [("Noise at 1 MHz by group, code 2, tt", noise_table(noise)),
                  ("Release from VC at VDD, tt", start_table(start))]
     samples = [Figures(folder / "mismatch" / "spec" / "mismatch" / f"tt_sample_{number}")
@@ -203,7 +215,7 @@ def main(argv=None) -> int:
     for title, text in sections:
         print(f"{title}\n\n{text}\n")
 
-    missing = [item for source in [op, noise, start, *sweeps.values(), *samples]
+    missing = [item for source in [op, poles, noise, start, *sweeps.values(), *samples]
                for item in source.missing]
     for item in missing:
         print(f"tables: missing figure {item}", file=sys.stderr)
