@@ -16,7 +16,7 @@ to ``build/review/tables.rst``:
 
    signoff sim review/review.toml op dvsweep noisetable startvc --corner tt --schematic --samples 0 -j 2 --out build/review/tt
    signoff sim review/review.toml dvsweep --corner ss_cold --samples 0 --out build/review/ss_cold
-   signoff sim review/review.toml dvsweep --corner ff_hot --samples 0 --out build/review/ff_hot
+   signoff sim review/review.toml dvsweep poles --corner ff_hot --samples 0 -j 2 --out build/review/ff_hot
    signoff sim review/review.toml mismatch --corner tt --samples 30 -j 4 --out build/review/mismatch
    python3 review/tables.py build/review
 
@@ -107,6 +107,36 @@ Total i(vdd)                     82.23        138.19       278.08
 At code 7 the design draws 278.1 uA, all of i(vdd). OTA2 draws three times
 OTA1 at every code, as its three slices require. Every unit that is on carries
 3.508 uA at gm/ID 11.31, and the replica's unit 3.504 uA.
+
+Out and slice mirror poles
+--------------------------
+
+Bench ``poles`` (plan, Budgets, flatness) runs at ff_hot, where R_M is
+lowest and the poles sit nearest the band. A differential ac current into
+out gives the out node's impedance, because nothing on out feeds back
+differentially; the same current into the diode nodes of one OTA2 unit
+gives the mirror's transfer times that impedance, and the quotient is the
+mirror's own response. Each pole is the -3 dB point. The figures are from the
+schematic with the bench load (the biased copy of apf_ota1 and 50 fF a side)
+and the wire estimates, run alone with
+``signoff sim review/review.toml poles --corner ff_hot --samples 0``.
+
+===================================  ======  ======  ======
+Quantity                             Code 0  Code 2  Code 7
+===================================  ======  ======  ======
+Out resistance, differential (kOhm)  28.48   14.23   6.33
+Out pole (MHz)                       20.5    38.0    72.3
+Slice mirror pole (MHz)              180.5   180.5   180.5
+===================================  ======  ======  ======
+
+We note the following.
+
+- The slice mirror pole, 180 MHz, is three times the plan's 60 MHz.
+- The out pole scales with the code, since R_M does and the out capacitance
+  barely moves: about 0.58 pF a side, most of it the load's gates. At the
+  codes near 1 MHz at ff_hot (1 and 2) it sits at 29 to 38 MHz, below the
+  plan's 55 MHz. It is the main part of the 0.49 dB flatness at ff_hot, and
+  it leaves extraction little room.
 
 String voltage sweep
 --------------------
