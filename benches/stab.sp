@@ -23,6 +23,7 @@ Rc2 c2s code2 1k
 
 * BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
 .include ../cells/apf_replica.spice
+.include ../cells/apf_cmfb.spice
 XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
 XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail iref apf_servo
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
