@@ -1,0 +1,355 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+DEVICE_DIR = BUILD / "devices"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# KIT DEVICES
+# Every device is drawn once by the kit's own Magic generator. Rings carry
+# metal on the sides that the wiring below ties to a rail.
+RING = "viagt 100 viagb 100"
+DEVICES = {
+    "apf_switch": ("pfet_01v8", "w 4.9 l 0.15 viagl 100"),
+    "apf_tail": ("pfet_01v8_lvt", f"w 4.9 l 4 {RING}"),
+    "apf_source": ("pfet_01v8_lvt", f"w 0.42 l 3.4 {RING}"),
+    "apf_pair": ("pfet_01v8_lvt", f"w 3.5 l 1 {RING}"),
+    "apf_mirror": ("nfet_01v8_lvt", f"w 2.5 l 0.5 {RING}"),
+    "apf_rs": ("res_high_po_0p35", "w 0.35 l 80 viagb 100"),
+    "apf_triode": ("nfet_01v8_lvt", f"w 0.84 l 3 {RING}"),
+    "apf_drivep": ("pfet_01v8", f"w 0.42 l 0.15 {RING}"),
+    "apf_driven": ("nfet_01v8", f"w 0.42 l 0.15 {RING}"),
+    "apf_cap": ("cap_mim_m3_1", "w 25.17 l 25.17"),
+}
+
+LI, MCON = (67, 20), (67, 44)
+M1, VIA1 = (68, 20), (68, 44)
+M2, VIA2 = (69, 20), (69, 44)
+M3, VIA3 = (70, 20), (70, 44)
+M4 = (71, 20)
+NWELL = (64, 20)
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+
+
+def draw_device(name):
+    generator, parameters = DEVICES[name]
+    gds = DEVICE_DIR / f"{name}.gds"
+    stamp = DEVICE_DIR / f"{name}.params"
+    wanted = f"{generator} {parameters}"
+    if gds.exists() and stamp.exists() and stamp.read_text() == wanted:
+        return gds
+    env = dict(os.environ, APF_DEVICE=f"sky130_fd_pr__{generator}", APF_CELL=name,
+               APF_PARAMS=parameters, APF_GDS=str(gds))
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                          str(ROOT / "layout" / "device.tcl")],
+                         cwd=DEVICE_DIR, env=env, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    if run.returncode != 0 or not gds.exists():
+        sys.exit(f"apf_core.py: the generator failed on {name} ({generator})\n{run.stdout}{run.stderr}")
+    stamp.write_text(wanted)
+    return gds
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Device:
+    """One kit cell and its terminals, named from its first-metal shapes."""
+
+    def __init__(self, library, name):
+        source = gdstk.read_gds(str(draw_device(name)))
+        self.cell = source.top_level()[0]
+        self.cell.name = name
+        library.add(self.cell)
+        self.terms = {}
+        metal = [p for p in self.cell.polygons if (p.layer, p.datatype) == M1]
+        boxes = [p.bounding_box() for p in gdstk.boolean(metal, [], "or")]
+        boxes = [(a[0], a[1], b[0], b[1]) for a, b in boxes]
+        if name == "apf_cap":
+            plates = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == M4]
+            plates = sorted(((a[0], a[1], b[0], b[1]) for a, b in plates), key=lambda r: r[0])
+            self.terms["top"], self.terms["bottom"] = plates
+        elif name == "apf_rs":
+            ring = max(boxes, key=lambda r: r[2] - r[0])
+            ends = sorted((r for r in boxes if r is not ring), key=lambda r: r[1])
+            self.terms.update(bb=ring, b=ends[0], t=ends[1])
+        else:
+            def cx(r):
+                return (r[0] + r[2]) / 2
+
+            def cy(r):
+                return (r[1] + r[3]) / 2
+            centred = sorted((r for r in boxes if abs(cx(r)) < 1e-3), key=lambda r: abs(cy(r)))
+            beside = sorted((r for r in boxes if abs(cx(r)) >= 1e-3), key=lambda r: abs(cx(r)))
+            self.terms["gb"], self.terms["gt"] = sorted(centred[:2], key=cy)
+            if len(centred) == 4:
+                self.terms["bb"], self.terms["bt"] = sorted(centred[2:], key=cy)
+            self.terms["l"], self.terms["r"] = sorted(beside[:2], key=cx)
+            for r in beside[2:]:
+                self.terms["bl" if cx(r) < 0 else "br"] = r
+        box = self.cell.bounding_box()
+        self.x0, self.y0 = box[0]
+        self.x1, self.y1 = box[1]
+
+    def center(self, term):
+        r = self.terms[term]
+        return (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
+
+
+class Placed:
+    def __init__(self, device, x, y, mirror=False):
+        self.device, self.x, self.y, self.mirror = device, x, y, mirror
+
+    def term(self, name):
+        r = self.device.terms[name]
+        if self.mirror:
+            return (self.x - r[2], self.y + r[1], self.x - r[0], self.y + r[3])
+        return (self.x + r[0], self.y + r[1], self.x + r[2], self.y + r[3])
+
+    def at(self, name):
+        r = self.term(name)
+        return (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
+
+
+class Block:
+    """A cell under construction, with its own drawing helpers."""
+
+    def __init__(self, library, name):
+        self.cell = gdstk.Cell(name)
+        library.add(self.cell)
+
+    def place(self, device, x, y, mirror=False):
+        if mirror:
+            self.cell.add(gdstk.Reference(device.cell, (snap(x), snap(y)),
+                                          rotation=3.141592653589793, x_reflection=True))
+        else:
+            self.cell.add(gdstk.Reference(device.cell, (snap(x), snap(y))))
+        return Placed(device, snap(x), snap(y), mirror)
+
+    def sub(self, block, x, y, mirror=False):
+        # mirror about the block's own vertical axis at x = 0, then move
+        if mirror:
+            self.cell.add(gdstk.Reference(block.cell, (snap(x + block.width), snap(y)),
+                                          rotation=3.141592653589793, x_reflection=True))
+        else:
+            self.cell.add(gdstk.Reference(block.cell, (snap(x), snap(y))))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def box(self, layer, x, y, half_x, half_y):
+        self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def hwire(self, layer, y, x0, x1, width):
+        self.rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, layer, x, y0, y1, width):
+        self.rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+    def via1(self, x, y):
+        self.box(VIA1, x, y, 0.075, 0.075)
+        self.box(M1, x, y, 0.16, 0.16)
+        self.box(M2, x, y, 0.16, 0.16)
+
+    def via2(self, x, y):
+        self.box(VIA2, x, y, 0.1, 0.1)
+        self.box(M2, x, y, 0.185, 0.185)
+        self.box(M3, x, y, 0.185, 0.185)
+
+    def via3(self, x, y):
+        self.box(VIA3, x, y, 0.1, 0.1)
+        self.box(M3, x, y, 0.19, 0.19)
+        self.box(M4, x, y, 0.19, 0.19)
+
+    def label(self, layer, x, y, text):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+W2 = 0.26  # second-metal wires
+W3 = 0.37  # third-metal wires
+
+# UNIT CELL
+# Rows from the bottom: the four Rs, the four mirrors, the pair in wells of
+# its own, the output sources, then switches and tail. Every port leaves the
+# top on second metal, so the slice buses all run in one channel above.
+UNIT_WIDTH = 13.2
+
+
+def unit_cell(library, dev):
+    block = Block(library, "apf_unit")
+    block.width = UNIT_WIDTH
+    u = UNIT_WIDTH
+    rs, mirror, pair = dev["apf_rs"], dev["apf_mirror"], dev["apf_pair"]
+    source, switch, tail = dev["apf_source"], dev["apf_switch"], dev["apf_tail"]
+    gap = 0.4  # implant spacing between kit cells
+
+    y_rs = 43.0
+    y_mirror = y_rs + rs.y1 + gap - mirror.y0
+    y_pair = y_mirror + mirror.y1 + 1.0 - pair.y0
+    y_source = y_pair + pair.y1 + 1.4 - source.y0
+    y_top = y_source + source.y1 + gap - switch.y0
+
+    # mirrors M5 M3 | M4 M6, the Rs under each source strip
+    x_m5 = 1.48
+    x_m3 = x_m5 + mirror.x1 - mirror.x0 + gap
+    m5 = block.place(mirror, x_m5, y_mirror)
+    m3 = block.place(mirror, x_m3, y_mirror)
+    m4 = block.place(mirror, u - x_m3, y_mirror)
+    m6 = block.place(mirror, u - x_m5, y_mirror)
+    for m, side in ((m5, "l"), (m3, "r"), (m4, "l"), (m6, "r")):
+        x = m.at(side)[0]
+        r = block.place(rs, x, y_rs)
+        top = r.at("t")
+        block.via1(x, top[1] + 0.8)
+        block.via1(x, m.at(side)[1] - 0.5)
+        block.vwire(M2, x, top[1] + 0.8, m.at(side)[1] - 0.5, W2)
+        bottom = r.term("b")
+        block.rect(M1, bottom[0], r.term("bb")[3], bottom[2], bottom[1] + 0.3)
+    block.rect(M1, 0, 0.0, u, y_rs + rs.terms["bb"][3])
+
+    # diode gates and their drains
+    for diode, out in ((m3, m5), (m4, m6)):
+        g = diode.term("gt")
+        left, right = sorted((diode.at("gt")[0], out.at("gt")[0]))
+        block.rect(M1, left - 0.23, g[1], right + 0.23, g[3])
+        drain = diode.term("l" if diode is m3 else "r")
+        block.rect(M1, drain[0], drain[3] - 0.1, drain[2], g[3])
+    x_d1 = (m5.x + m3.x) / 2
+    x_d2 = u - x_d1
+    y_gate = m3.at("gt")[1]
+    block.via1(x_d1, y_gate)
+    block.via1(x_d2, y_gate)
+
+    # input pair, drains over the diode taps
+    strip = pair.terms["l"]
+    x_m1 = x_d1 - (strip[0] + strip[2]) / 2
+    m1 = block.place(pair, x_m1, y_pair)
+    m2 = block.place(pair, u - x_m1, y_pair)
+    for x in (x_d1, x_d2):
+        block.via1(x, y_pair - 1.0)
+        block.vwire(M2, x, y_gate, y_pair - 1.0, W2)
+    tail_y = y_pair
+    block.hwire(M1, tail_y, m1.term("r")[0], m2.term("l")[2], 0.32)
+    ring = m1.term("bt")
+    block.rect(M1, ring[0], ring[1], m2.term("bt")[2], ring[3])
+
+    # output sources, the left one drives outp
+    m8 = block.place(source, u / 2 - gap / 2 - source.x1, y_source)
+    m7 = block.place(source, u / 2 + gap / 2 + source.x1, y_source)
+    x_outp = m8.at("l")[0]
+    x_outn = u - x_outp
+    ss_y = y_source
+    block.hwire(M1, ss_y, m8.term("r")[0], m7.term("l")[2], 0.32)
+    g = m8.term("gt")
+    block.rect(M1, g[0], g[1], m7.term("gt")[2], g[3])
+
+    # switches and tail in one well with the sources
+    mt = block.place(tail, u / 2, y_top)
+    swt = block.place(switch, u / 2 - tail.x1 - gap + switch.x0, y_top)
+    sws = block.place(switch, u / 2 + tail.x1 + gap - switch.x0, y_top, mirror=True)
+    block.rect(NWELL, swt.x + switch.x0, y_source + source.y0, sws.x - switch.x0, y_top + switch.y1)
+    band = (m8.term("bt")[1], mt.term("bb")[3])
+    block.rect(M1, 0, band[0], u, band[1])
+    rail = mt.term("bt")
+    block.rect(M1, 0, rail[1], u, rail[3])
+    for s in (swt, sws):
+        side = s.term("bl")
+        block.rect(M1, side[0], band[1] - 0.1, side[2], rail[1] + 0.1)
+        for pad in ("gt", "gb"):
+            block.box(M1, s.at(pad)[0], s.at(pad)[1] + (0.045 if pad == "gt" else -0.045), 0.16, 0.16)
+    block.hwire(M1, y_top, swt.term("r")[0], mt.term("l")[2], 0.32)
+    block.hwire(M1, y_top, swt.term("bl")[0], swt.term("l")[2], 0.32)
+    block.hwire(M1, y_top, sws.term("l")[0], sws.term("bl")[2], 0.32)
+    top = rail[3]
+
+    # tail to the pair sources and the pair wells
+    x_tail = mt.at("r")[0]
+    block.via1(x_tail, y_top - 1.5)
+    block.via1(x_tail, tail_y)
+    block.via1(x_tail, ring[1] + 0.115)
+    block.vwire(M2, x_tail, tail_y, y_top - 1.5, W2)
+
+    # ss from SWS to both sources, on third metal over the tail wire
+    x_ss = m7.term("l")[0] - 0.14
+    x_sws = sws.at("r")[0]
+    block.via1(x_ss, ss_y)
+    block.via2(x_ss, ss_y)
+    block.via2(x_sws, ss_y)
+    block.hwire(M3, ss_y, x_ss, x_sws, W3)
+    block.via1(x_sws, y_top - 1.5)
+    block.vwire(M2, x_sws, ss_y, y_top - 1.5, W2)
+
+    # outputs: mirror drain and source drain on one line, moved to the cell
+    # edge under the switches
+    y_jog = (band[0] + band[1]) / 2
+    ports = {"outp": 0.45, "outn": u - 0.45}
+    for x, edge in ((x_outp, ports["outp"]), (x_outn, ports["outn"])):
+        block.via1(x, y_mirror)
+        block.via1(x, y_source)
+        block.vwire(M2, x, y_mirror, y_jog + W2 / 2, W2)
+        block.hwire(M2, y_jog, x, edge, W2)
+        block.vwire(M2, edge, y_jog - W2 / 2, top, W2)
+
+    # ports that climb to the channel
+    ports["inp"] = m1.at("gt")[0]
+    ports["inn"] = m2.at("gt")[0]
+    ports["cmc"] = u / 2
+    ports["vtail"] = u / 2 - 0.8
+    ports["enbl"] = swt.at("gt")[0]
+    ports["enbr"] = sws.at("gt")[0]
+    for name, device in (("inp", m1), ("inn", m2), ("cmc", m8), ("vtail", mt), ("enbl", swt), ("enbr", sws)):
+        y = device.at("gt")[1] + 0.045
+        block.via1(ports[name], y)
+        block.vwire(M2, ports[name], y, top, W2)
+
+    block.top = top
+    block.ports = ports
+    return block
+
+
+def unit_test(library, dev, unit):
+    # the unit alone with a small channel, for its own DRC and LVS
+    block = Block(library, "apf_ota_unit")
+    block.sub(unit, 0, 0)
+    y = unit.top + 0.6
+    groups = {"vtail": ["vtail"], "cmc": ["cmc"], "inp": ["inp"], "inn": ["inn"],
+              "outp": ["outp"], "outn": ["outn"], "enb": ["enbl", "enbr"]}
+    for i, (name, lines) in enumerate(groups.items()):
+        yy = y + 0.8 * i
+        xs = [unit.ports[n] for n in lines]
+        for x in xs:
+            block.vwire(M2, x, unit.top - 0.2, yy, W2)
+            block.via2(x, yy)
+        block.hwire(M3, yy, min(xs) - 0.5, max(xs) + 0.5, W3)
+        block.label(M3, min(xs), yy, name)
+    return block
+
+
+def main():
+    DEVICE_DIR.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("apf", unit=1e-6, precision=5e-9)
+    dev = {name: Device(library, name) for name in DEVICES}
+    unit = unit_cell(library, dev)
+    test = unit_test(library, dev, unit)
+    test.label(M1, 0.2, 0.2, "vss")
+    test.label(M1, 0.2, unit.top - 0.1, "vdd")
+    for top in (test,):
+        write(top.cell)
+
+
+def write(cell):
+    library = gdstk.Library("apf", unit=1e-6, precision=5e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(str(BUILD / f"{cell.name}.gds"))
+
+
+if __name__ == "__main__":
+    main()
