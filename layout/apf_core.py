@@ -180,7 +180,7 @@ W3 = 0.37  # third-metal wires
 # Rows from the bottom: the four Rs, the four mirrors, the pair in wells of
 # its own, the output sources, then switches and tail. Every port leaves the
 # top on second metal, so the slice buses all run in one channel above.
-UNIT_WIDTH = 13.2
+UNIT_WIDTH = 13.32
 
 
 def unit_cell(library, dev):
@@ -198,7 +198,7 @@ def unit_cell(library, dev):
     y_top = y_source + source.y1 + gap - switch.y0
 
     # mirrors M5 M3 | M4 M6, the Rs under each source strip
-    x_m5 = 1.48
+    x_m5 = 1.54
     x_m3 = x_m5 + mirror.x1 - mirror.x0 + gap
     m5 = block.place(mirror, x_m5, y_mirror)
     m3 = block.place(mirror, x_m3, y_mirror)
@@ -312,25 +312,94 @@ def unit_cell(library, dev):
 
     block.top = top
     block.ports = ports
+    block.geometry = {"y_rs": y_rs, "y_mirror": y_mirror, "y_pair": y_pair, "band": band, "rail": (rail[1], rail[3])}
     return block
 
 
-def unit_test(library, dev, unit):
-    # the unit alone with a small channel, for its own DRC and LVS
-    block = Block(library, "apf_ota_unit")
-    block.sub(unit, 0, 0)
-    y = unit.top + 0.6
-    groups = {"vtail": ["vtail"], "cmc": ["cmc"], "inp": ["inp"], "inn": ["inn"],
-              "outp": ["outp"], "outn": ["outn"], "enb": ["enbl", "enbr"]}
-    for i, (name, lines) in enumerate(groups.items()):
-        yy = y + 0.8 * i
-        xs = [unit.ports[n] for n in lines]
-        for x in xs:
-            block.vwire(M2, x, unit.top - 0.2, yy, W2)
-            block.via2(x, yy)
-        block.hwire(M3, yy, min(xs) - 0.5, max(xs) + 0.5, W3)
-        block.label(M3, min(xs), yy, name)
+# SLICE ROW
+# Nine units with a dummy column at each end. Positions hold the groups
+# symmetrically about the centre, and the right half is mirrored, so each
+# group's pairs share a centroid.
+SLICE_ORDER = [("enb2", False), ("enb2", False), ("enb1", False), ("vss", False), ("enb0", False),
+               ("vss", True), ("enb1", True), ("enb2", True), ("enb2", True)]
+BUSES = ["vss", "enb0", "enb1", "enb2", "vtail", "cmc", "ip", "in", "outp", "outn"]
+BUS_PITCH = 0.8
+DUMMY_WIDTH = 4.6
+
+
+def dummy_column(library, dev, unit):
+    block = Block(library, "apf_unit_dummy")
+    block.width = DUMMY_WIDTH
+    rs, mirror, pair = dev["apf_rs"], dev["apf_mirror"], dev["apf_pair"]
+    x = DUMMY_WIDTH - 1.6
+    x_vdd, x_vss = 0.35, 0.95
+    g = unit.geometry
+    r = block.place(rs, x, g["y_rs"])
+    m = block.place(mirror, x, g["y_mirror"])
+    p = block.place(pair, x, g["y_pair"])
+    bottom = r.term("b")
+    block.rect(M1, bottom[0], r.term("bb")[3], bottom[2], bottom[1] + 0.3)
+    for device, up in ((m, None), (p, g["band"][0] + 0.2)):
+        for term in ("l", "r"):
+            block.via1(*device.at(term))
+        gx, gy = device.at("gt")
+        block.via1(gx, gy + 0.045)
+        ring = device.at("bt")
+        block.via1(ring[0], ring[1])
+        x0, x1 = device.term("l")[0] - 0.1, device.term("r")[2] + 0.1
+        block.rect(M2, x0, device.at("l")[1] - 0.2, x1, ring[1] + 0.16)
+        if up:
+            block.vwire(M2, x, ring[1], up, 0.4)
+            block.via1(x, up)
+    top = r.at("t")
+    block.via1(x, top[1] + 0.8)
+    block.vwire(M2, x, top[1] + 0.8, m.at("l")[1], 0.4)
+    block.hwire(M2, m.at("l")[1], x_vss, x, 0.4)
+    block.rect(M1, 0, 0.0, DUMMY_WIDTH, g["y_rs"] + rs.terms["bb"][3])
+    block.rect(M1, 0, g["band"][0], DUMMY_WIDTH, g["band"][1])
+    block.rect(M1, 0, g["rail"][0], DUMMY_WIDTH, g["rail"][1])
+    height = unit.top + 0.6 + BUS_PITCH * len(BUSES)
+    block.vwire(M2, x_vss, 0.0, height, W2)
+    block.vwire(M2, x_vdd, 0.0, height, W2)
+    block.via1(x_vss, 0.3)
+    block.via1(x_vdd, (g["band"][0] + g["band"][1]) / 2)
+    block.via1(x_vdd, (g["rail"][0] + g["rail"][1]) / 2)
+    block.via2(x_vss, bus_y(unit, "vss"))
+    block.x_vss, block.x_vdd = x_vss, x_vdd
     return block
+
+
+def bus_y(unit, name):
+    return unit.top + 0.6 + BUS_PITCH * BUSES.index(name)
+
+
+def slice_row(library, dev, unit, dummy, name):
+    block = Block(library, name)
+    u = unit.width
+    block.width = 2 * DUMMY_WIDTH + 9 * u
+    block.height = unit.top + 0.6 + BUS_PITCH * len(BUSES)
+    block.sub(dummy, 0, 0)
+    block.sub(dummy, block.width - DUMMY_WIDTH, 0, mirror=True)
+    lines = {"outp": "outp", "outn": "outn", "inp": "ip", "inn": "in", "cmc": "cmc", "vtail": "vtail"}
+    for position, (enable, mirror) in enumerate(SLICE_ORDER):
+        x0 = DUMMY_WIDTH + position * u
+        block.sub(unit, x0, 0, mirror=mirror)
+        for port, x in unit.ports.items():
+            bus = enable if port.startswith("enb") else lines[port]
+            xx = x0 + (u - x if mirror else x)
+            y = bus_y(unit, bus)
+            block.vwire(M2, xx, unit.top - 0.1, y + 0.185, W2)
+            block.via2(xx, y)
+    for bus in BUSES:
+        block.hwire(M3, bus_y(unit, bus), 0.1, block.width - 0.1, W3)
+    return block
+
+
+def label_row(block, unit, names):
+    for bus, net in names.items():
+        block.label(M3, 0.3, bus_y(unit, bus), net)
+    block.label(M1, DUMMY_WIDTH / 2, 0.2, "vss")
+    block.label(M1, DUMMY_WIDTH / 2, (unit.geometry["rail"][0] + unit.geometry["rail"][1]) / 2, "vdd")
 
 
 def main():
@@ -338,10 +407,11 @@ def main():
     library = gdstk.Library("apf", unit=1e-6, precision=5e-9)
     dev = {name: Device(library, name) for name in DEVICES}
     unit = unit_cell(library, dev)
-    test = unit_test(library, dev, unit)
-    test.label(M1, 0.2, 0.2, "vss")
-    test.label(M1, 0.2, unit.top - 0.1, "vdd")
-    for top in (test,):
+    dummy = dummy_column(library, dev, unit)
+    row = slice_row(library, dev, unit, dummy, "apf_ota_slice")
+    label_row(row, unit, {"vss": "vss", "enb0": "enb0", "enb1": "enb1", "enb2": "enb2", "vtail": "vtail",
+                          "cmc": "cmc", "ip": "inp", "in": "inn", "outp": "outp", "outn": "outn"})
+    for top in (row,):
         write(top.cell)
 
 
