@@ -22,8 +22,8 @@ DEVICES = {
     "apf_mirror": ("nfet_01v8_lvt", f"w 2.5 l 0.5 {RING}"),
     "apf_rs": ("res_high_po_0p35", "w 0.35 l 80 viagb 100"),
     "apf_triode": ("nfet_01v8_lvt", f"w 0.84 l 3 {RING}"),
-    "apf_drivep": ("pfet_01v8", f"w 0.42 l 0.15 {RING}"),
-    "apf_driven": ("nfet_01v8", f"w 0.42 l 0.15 {RING}"),
+    "apf_drivep": ("pfet_01v8", "w 0.42 l 0.15 viagl 100"),
+    "apf_driven": ("nfet_01v8", "w 0.42 l 0.15 viagl 100"),
     "apf_cap": ("cap_mim_m3_1", "w 25.17 l 25.17"),
 }
 
@@ -402,6 +402,98 @@ def label_row(block, unit, names):
     block.label(M1, DUMMY_WIDTH / 2, (unit.geometry["rail"][0] + unit.geometry["rail"][1]) / 2, "vdd")
 
 
+# TRIODE ROW
+# Each column is one triode unit, its p-side device above its n-side device,
+# with the gate, mid and both side lines climbing to the channel above. The
+# gate inverters sit at the right end in one well at VC.
+TRIODE_PITCH = 5.25
+
+
+class TriodeRow:
+    def __init__(self, library, dev, name, columns, drivers):
+        self.block = block = Block(library, name)
+        triode, drivep, driven = dev["apf_triode"], dev["apf_drivep"], dev["apf_driven"]
+        gap = 0.4
+        y_n = 1.5
+        y_p = y_n + triode.y1 - triode.y0 + gap
+        self.top = y_p + triode.terms["bt"][3]
+        self.buses = []
+        for column in columns:
+            for net in column:
+                if net not in self.buses:
+                    self.buses.append(net)
+        for enable, gate in drivers:
+            for net in (enable, gate, "vc"):
+                if net not in self.buses:
+                    self.buses.append(net)
+        lines = []
+        x = 0.4 - triode.x0
+        for p, n, mid, gate in columns:
+            top = block.place(triode, x, y_p)
+            bottom = block.place(triode, x, y_n)
+            block.via1(*bottom.at("r"))
+            block.via1(*top.at("r"))
+            lines.append((top.at("r")[0], bottom.at("r")[1], mid))
+            block.via1(*top.at("l"))
+            lines.append((top.at("l")[0], top.at("l")[1], p))
+            xn = bottom.term("l")[0] - 0.4
+            block.via1(*bottom.at("l"))
+            block.hwire(M2, bottom.at("l")[1], xn - W2 / 2, bottom.at("l")[0], W2)
+            lines.append((xn, bottom.at("l")[1] - W2 / 2, n))
+            block.via1(x + 0.5, bottom.at("gt")[1] + 0.045)
+            block.via1(x + 0.5, top.at("gt")[1] + 0.045)
+            lines.append((x + 0.5, bottom.at("gt")[1] + 0.045, gate))
+            x += TRIODE_PITCH
+        x += 0.6
+        wells = []
+        y_dn = y_n
+        y_dp = y_dn + driven.y1 + 1.2 - drivep.y0
+        for enable, gate in drivers:
+            pn = block.place(driven, x, y_dn)
+            pp = block.place(drivep, x, y_dp)
+            wells.append(pp)
+            for device in (pn, pp):
+                side = device.term("bl")
+                block.hwire(M1, device.at("l")[1], side[0], device.term("l")[2], 0.32)
+            g0, g1 = pn.term("gt"), pp.term("gb")
+            block.rect(M1, g0[0], g0[1], g0[2], g1[3])
+            block.box(M1, pn.at("gb")[0], pn.at("gb")[1] - 0.045, 0.16, 0.16)
+            block.box(M1, pp.at("gt")[0], pp.at("gt")[1] + 0.045, 0.16, 0.16)
+            side = pn.term("bl")
+            block.rect(M1, side[0], 0.0, side[2], side[1] + 0.1)
+            block.via1(pp.at("gt")[0], pp.at("gt")[1] + 0.045)
+            lines.append((pp.at("gt")[0], pp.at("gt")[1] + 0.045, enable))
+            xr = pp.at("r")[0]
+            block.via1(xr, pn.at("r")[1])
+            block.via1(xr, pp.at("r")[1])
+            block.vwire(M2, xr, pn.at("r")[1], pp.at("r")[1] + W2 / 2, W2)
+            xg = x + 0.79
+            block.hwire(M2, pp.at("r")[1], xr, xg + W2 / 2, W2)
+            lines.append((xg, pp.at("r")[1] - W2 / 2, gate))
+            side = pp.term("bl")
+            xv = (side[0] + side[2]) / 2
+            block.via1(xv, pp.at("r")[1] + 0.5)
+            lines.append((xv, pp.at("r")[1] + 0.5, "vc"))
+            x += 2.6
+        block.rect(NWELL, wells[0].x + drivep.x0, y_dp + drivep.y0, wells[-1].x + drivep.x1, y_dp + drivep.y1)
+        self.top = max(self.top, y_dp + drivep.y1)
+        self.width = x
+        block.rect(M1, 0.1, 0.0, x, 0.25)
+        for xx, y0, net in lines:
+            y = self.bus_y(net)
+            block.vwire(M2, xx, y0, y + 0.185, W2)
+            block.via2(xx, y)
+        for net in self.buses:
+            block.hwire(M3, self.bus_y(net), 0.1, self.width - 0.1, W3)
+        self.height = self.bus_y(self.buses[-1]) + 0.6
+
+    def bus_y(self, net):
+        return self.top + 0.6 + BUS_PITCH * self.buses.index(net)
+
+
+GROUPS = ["g4", "g4", "g2", "vc", "g1", "vc", "g2", "g4", "g4"]
+
+
 def main():
     DEVICE_DIR.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("apf", unit=1e-6, precision=5e-9)
@@ -411,7 +503,12 @@ def main():
     row = slice_row(library, dev, unit, dummy, "apf_ota_slice")
     label_row(row, unit, {"vss": "vss", "enb0": "enb0", "enb1": "enb1", "enb2": "enb2", "vtail": "vtail",
                           "cmc": "cmc", "ip": "inp", "in": "inn", "outp": "outp", "outn": "outn"})
-    for top in (row,):
+    trires = TriodeRow(library, dev, "apf_trires", [("p", "n", "mid", g) for g in GROUPS],
+                       [("enb0", "g1"), ("enb1", "g2"), ("enb2", "g4")])
+    for net in ("p", "n", "mid", "vc", "enb0", "enb1", "enb2"):
+        trires.block.label(M3, 0.3, trires.bus_y(net), net)
+    trires.block.label(M1, 1.0, 0.3, "vss")
+    for top in (row, trires.block):
         write(top.cell)
 
 
