@@ -325,6 +325,7 @@ SLICE_ORDER = [("enb2", False), ("enb2", False), ("enb1", False), ("vss", False)
 BUSES = ["vss", "enb0", "enb1", "enb2", "vtail", "cmc", "ip", "in", "outp", "outn"]
 BUS_PITCH = 0.8
 DUMMY_WIDTH = 4.6
+DUMMY_WIDTH_X_VDD = 0.35
 
 
 def dummy_column(library, dev, unit):
@@ -426,6 +427,7 @@ class TriodeRow:
             for net in (enable, gate, "vc"):
                 if net not in self.buses:
                     self.buses.append(net)
+        self.buses.append("vss")
         lines = []
         x = 0.4 - triode.x0
         for p, n, mid, gate in columns:
@@ -477,8 +479,10 @@ class TriodeRow:
             x += 2.6
         block.rect(NWELL, wells[0].x + drivep.x0, y_dp + drivep.y0, wells[-1].x + drivep.x1, y_dp + drivep.y1)
         self.top = max(self.top, y_dp + drivep.y1)
-        self.width = x
-        block.rect(M1, 0.1, 0.0, x, 0.25)
+        self.width = x + 0.6
+        block.rect(M1, 0.1, 0.0, self.width, 0.25)
+        block.via1(self.width - 0.3, 0.16)
+        lines.append((self.width - 0.3, 0.16, "vss"))
         for xx, y0, net in lines:
             y = self.bus_y(net)
             block.vwire(M2, xx, y0, y + 0.185, W2)
@@ -492,6 +496,120 @@ class TriodeRow:
 
 
 GROUPS = ["g4", "g4", "g2", "vc", "g1", "vc", "g2", "g4", "g4"]
+
+
+# CAPACITOR ARRAYS
+# C of each side is a 3 x 3 array of unit MIMs. Top plates are joined column
+# by column on fourth metal into a bus above the array; the bottom plates
+# share one third-metal plate, which is vss.
+CAP_ROWS, CAP_COLUMNS = 3, 3
+
+
+def cap_array(library, dev):
+    block = Block(library, "apf_cap_array")
+    cap = dev["apf_cap"]
+    px = cap.x1 - cap.x0
+    py = 26.1
+    top, bottom = cap.terms["top"], cap.terms["bottom"]
+    x0 = -cap.x0
+    y0 = -cap.y0
+    for i in range(CAP_COLUMNS):
+        x = x0 + i * px
+        for j in range(CAP_ROWS):
+            y = y0 + j * py
+            block.place(cap, x, y)
+            if j:
+                block.rect(M3, 0, y - py + cap.y1, CAP_COLUMNS * px, y + cap.y0)
+        for j in range(CAP_ROWS):
+            y = y0 + j * py
+            upper = y + py + top[1] if j < CAP_ROWS - 1 else y + top[3] + 1.0
+            block.rect(M4, x + top[0] + 3, y + top[3], x + top[2] - 3, upper)
+    block.width = CAP_COLUMNS * px
+    block.bus = (y0 + (CAP_ROWS - 1) * py + top[3] + 1.0, y0 + (CAP_ROWS - 1) * py + top[3] + 3.0)
+    block.rect(M4, 0.5, block.bus[0], block.width - 0.5, block.bus[1])
+    block.height = block.bus[1]
+    block.plate = (y0 + cap.y0, y0 + cap.y1)
+    return block
+
+
+# CORE
+# Rows from the bottom: the two C arrays, the triode row, OTA1, then the three
+# slices of OTA2. Fourth-metal trunks run up over the rows and drop onto the
+# row buses; each trunk carries its port's label at its top end.
+TRUNK_PITCH = 2.0
+TRUNK_WIDTH = 0.5
+
+
+def interleaved_columns():
+    columns = []
+    for group in GROUPS:
+        three = {"vc": "vc", "g1": "g31", "g2": "g32", "g4": "g34"}[group]
+        four = {"vc": "vc", "g1": "g41", "g2": "g42", "g4": "g44"}[group]
+        columns.append(("bp", "bn", "m3", three))
+        columns.append(("outp", "outn", "m4", four))
+    return columns
+
+
+def core(library, dev, unit, row_cells, caps):
+    block = Block(library, "apf_core")
+    drivers = [("enb0", "g31"), ("enb1", "g32"), ("enb2", "g34"), ("enb0", "g41"), ("enb1", "g42"), ("enb2", "g44")]
+    triodes = TriodeRow(library, dev, "apf_triode_row", interleaved_columns(), drivers)
+    x_caps = 4.0
+    block.sub(caps, x_caps, 0)
+    block.sub(caps, x_caps + caps.width + 1.0, 0, mirror=True)
+    block.rect(M3, x_caps + caps.width - 0.5, caps.plate[0], x_caps + caps.width + 1.5, caps.plate[1])
+    y = caps.height + 2.0
+    y_triode = y
+    block.sub(triodes.block, 0, y)
+    y += triodes.height + 1.0
+    rows = {}
+    for name in ("ota1", "s0", "s1", "s2"):
+        rows[name] = y
+        block.sub(row_cells, 0, y)
+        y += row_cells.height
+    block.height = y
+
+    # slice buses to nets
+    slices = {
+        "ota1": {"ip": "inp", "in": "inn", "outp": "bp", "outn": "bn", "cmc": "cmb"},
+        "s0": {"ip": "bp", "in": "bn", "outp": "outp", "outn": "outn", "cmc": "cmo"},
+        "s1": {"ip": "bp", "in": "bn", "outp": "outp", "outn": "outn", "cmc": "cmo"},
+        "s2": {"ip": "inn", "in": "inp", "outp": "outp", "outn": "outn", "cmc": "cmo"},
+    }
+    drops = {}
+    for name, nets in slices.items():
+        for bus in BUSES:
+            net = nets.get(bus, bus)
+            drops.setdefault(net, []).append(rows[name] + bus_y(unit, bus))
+    for bus in triodes.buses:
+        if bus.startswith("g") and bus[1] in "34":
+            continue
+        drops.setdefault(bus, []).append(y_triode + triodes.bus_y(bus))
+    order = ["vss", "vc", "m3", "m4", "enb0", "enb1", "enb2", "vtail", "cmb", "cmo",
+             "inp", "inn", "outp", "outn", "bp", "bn"]
+    x = 3.0
+    trunks = {}
+    for net in order:
+        if net == "bp":
+            x = x_caps + caps.width / 2
+        elif net == "bn":
+            x = x_caps + caps.width + 16.0
+        trunks[net] = x
+        ys = drops[net]
+        low = min(ys)
+        if net in ("bp", "bn"):
+            low = caps.bus[0] + 0.3
+        if net == "vss":
+            low = caps.plate[0] + 1.0
+            block.rect(M3, x - 0.5, low - 0.5, x_caps + 1.0, low + 0.5)
+            block.via3(x, low)
+        block.vwire(M4, x, low, block.height - 0.3, TRUNK_WIDTH)
+        for yy in ys:
+            block.via3(x, yy)
+        block.label(M4, x, block.height - 0.5, net)
+        x += TRUNK_PITCH
+    block.label(M2, DUMMY_WIDTH_X_VDD, block.height - 0.3, "vdd")
+    return block
 
 
 def main():
@@ -508,8 +626,10 @@ def main():
     for net in ("p", "n", "mid", "vc", "enb0", "enb1", "enb2"):
         trires.block.label(M3, 0.3, trires.bus_y(net), net)
     trires.block.label(M1, 1.0, 0.3, "vss")
-    for top in (row, trires.block):
-        write(top.cell)
+    caps = cap_array(library, dev)
+    top = core(library, dev, unit, row, caps)
+    for cell in (row, trires.block, top):
+        write(cell.cell)
 
 
 def write(cell):
