@@ -24,6 +24,7 @@ DEVICES = {
     "apf_triode": ("nfet_01v8_lvt", f"w 0.84 l 3 {RING}"),
     "apf_drivep": ("pfet_01v8", "w 0.42 l 0.15 viagl 100"),
     "apf_driven": ("nfet_01v8", "w 0.42 l 0.15 viagl 100"),
+    "apf_repsource": ("pfet_01v8_lvt", f"w 0.84 l 6.8 {RING}"),
     "apf_cap": ("cap_mim_m3_1", "w 25.17 l 25.17"),
 }
 
@@ -31,9 +32,10 @@ LI, MCON = (67, 20), (67, 44)
 M1, VIA1 = (68, 20), (68, 44)
 M2, VIA2 = (69, 20), (69, 44)
 M3, VIA3 = (70, 20), (70, 44)
-M4 = (71, 20)
+M4, VIA4 = (71, 20), (71, 44)
+M5 = (72, 20)
 NWELL = (64, 20)
-LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
 
 
 def draw_device(name):
@@ -168,6 +170,11 @@ class Block:
         self.box(VIA3, x, y, 0.1, 0.1)
         self.box(M3, x, y, 0.19, 0.19)
         self.box(M4, x, y, 0.19, 0.19)
+
+    def via4(self, x, y):
+        self.box(VIA4, x, y, 0.4, 0.4)
+        self.box(M4, x, y, 0.6, 0.6)
+        self.box(M5, x, y, 0.8, 0.8)
 
     def label(self, layer, x, y, text):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
@@ -322,7 +329,7 @@ def unit_cell(library, dev):
 # group's pairs share a centroid.
 SLICE_ORDER = [("enb2", False), ("enb2", False), ("enb1", False), ("vss", False), ("enb0", False),
                ("vss", True), ("enb1", True), ("enb2", True), ("enb2", True)]
-BUSES = ["vss", "enb0", "enb1", "enb2", "vtail", "cmc", "ip", "in", "outp", "outn"]
+BUSES = ["vss", "vdd", "enb0", "enb1", "enb2", "vtail", "cmc", "ip", "in", "outp", "outn"]
 BUS_PITCH = 0.8
 DUMMY_WIDTH = 4.6
 DUMMY_WIDTH_X_VDD = 0.35
@@ -366,6 +373,7 @@ def dummy_column(library, dev, unit):
     block.via1(x_vdd, (g["band"][0] + g["band"][1]) / 2)
     block.via1(x_vdd, (g["rail"][0] + g["rail"][1]) / 2)
     block.via2(x_vss, bus_y(unit, "vss"))
+    block.via2(x_vdd, bus_y(unit, "vdd"))
     block.x_vss, block.x_vdd = x_vss, x_vdd
     return block
 
@@ -421,7 +429,7 @@ class TriodeRow:
         self.buses = []
         for column in columns:
             for net in column:
-                if net not in self.buses:
+                if net and net not in self.buses:
                     self.buses.append(net)
         for enable, gate in drivers:
             for net in (enable, gate, "vc"):
@@ -435,7 +443,10 @@ class TriodeRow:
             bottom = block.place(triode, x, y_n)
             block.via1(*bottom.at("r"))
             block.via1(*top.at("r"))
-            lines.append((top.at("r")[0], bottom.at("r")[1], mid))
+            if mid:
+                lines.append((top.at("r")[0], bottom.at("r")[1], mid))
+            else:
+                block.vwire(M2, top.at("r")[0], bottom.at("r")[1], top.at("r")[1], W2)
             block.via1(*top.at("l"))
             lines.append((top.at("l")[0], top.at("l")[1], p))
             xn = bottom.term("l")[0] - 0.4
@@ -532,6 +543,204 @@ def cap_array(library, dev):
     return block
 
 
+# REPLICA
+# Series-parallel arrays of the unit's own devices, one row of strings at a
+# time, each row with its channel above. The sizes of the arrays are set here
+# and in cells/apf_replica.spice alone.
+PAIR_SERIES, PAIR_STRINGS = 8, 8
+MIRROR_SERIES, MIRROR_STRINGS = 4, 4
+RS_SERIES, RS_STRINGS = 4, 4
+PAIR_ROW_UNITS = [0, 1, 1, 0, 0, 1, 1, 0]
+MIRROR_ROW_UNITS = [0, 1, 1, 0]
+RS_PITCH = 2.3
+
+
+class Channel:
+    """Buses above a row, in the order their nets first appear."""
+
+    def __init__(self, block, top):
+        self.block, self.top, self.buses, self.lines = block, top, [], []
+
+    def line(self, x, y, net):
+        if net not in self.buses:
+            self.buses.append(net)
+        self.lines.append((x, y, net))
+
+    def bus_y(self, net):
+        return self.top + 0.6 + BUS_PITCH * self.buses.index(net)
+
+    def finish(self, width):
+        for x, y, net in self.lines:
+            self.block.vwire(M2, x, y, self.bus_y(net) + 0.185, W2)
+            self.block.via2(x, self.bus_y(net))
+        for net in self.buses:
+            self.block.hwire(M3, self.bus_y(net), 0.1, width - 0.1, W3)
+        return self.bus_y(self.buses[-1]) + 0.6
+
+
+def string_row(library, device, name, strings, series, body, well):
+    """Strings of MOS devices in series, left to right, each (source, drain, gate)."""
+    block = Block(library, name)
+    gap = 0.4
+    pitch = device.x1 - device.x0 + gap
+    y = 0.3 - device.y0
+    channel = Channel(block, y + device.terms["bt"][3])
+    x = 0.6 - device.x0
+    for source, drain, gate in strings:
+        placed = [block.place(device, x + k * pitch, y) for k in range(series)]
+        for left, right in zip(placed, placed[1:]):
+            block.hwire(M1, y, left.term("r")[0], right.term("l")[2], 0.32)
+        g0, g1 = placed[0].term("gt"), placed[-1].term("gt")
+        block.rect(M1, g0[0], g0[1], g1[2], g0[3])
+        b0, b1 = placed[0].term("bt"), placed[-1].term("bt")
+        block.rect(M1, b0[0], b0[1], b1[2], b0[3])
+        xs = placed[0].at("l")[0]
+        block.via1(xs, y)
+        channel.line(xs, y, source)
+        if body:
+            block.via1(xs, placed[0].at("bt")[1])
+        xd = placed[-1].at("r")[0]
+        block.via1(xd, y)
+        channel.line(xd, y, drain)
+        xg = placed[1].x
+        block.via1(xg, placed[1].at("gt")[1] + 0.045)
+        channel.line(xg, placed[1].at("gt")[1] + 0.045, gate)
+        x += series * pitch + 0.6
+    block.width = x + device.x0 + 0.6
+    if well:
+        block.rect(NWELL, 0.6, 0.3, block.width - 0.6, y + device.y1)
+    block.height = channel.finish(block.width)
+    block.channel = channel
+    return block
+
+
+def rs_row(library, rs, name, strings, series):
+    """Strings of Rs in series, folded top and bottom, each from its net to vss."""
+    block = Block(library, name)
+    y = 0.3 - rs.y0
+    channel = Channel(block, y + rs.y1)
+    x = 0.6 - rs.x0
+    first = x
+    for net in strings:
+        placed = [block.place(rs, x + k * RS_PITCH, y) for k in range(series)]
+        for k, (left, right) in enumerate(zip(placed, placed[1:])):
+            end = "b" if k % 2 == 0 else "t"
+            block.hwire(M1, left.at(end)[1], left.term(end)[0], right.term(end)[2], 0.3)
+        a = placed[0].at("t")
+        block.via1(a[0], a[1] + 0.8)
+        channel.line(a[0], a[1] + 0.8, net)
+        b = placed[-1].at("t")
+        ring = placed[-1].at("bb")
+        block.via1(b[0], b[1] + 0.8)
+        block.via1(b[0], ring[1])
+        block.vwire(M2, b[0], ring[1], b[1] + 0.8, W2)
+        x += series * RS_PITCH
+    ring = rs.terms["bb"]
+    rail = y + (ring[1] + ring[3]) / 2
+    block.width = x - RS_PITCH + rs.x1 + 1.2
+    block.hwire(M1, rail, first + rs.x0 + 0.2, block.width - 0.1, 0.32)
+    block.via1(block.width - 0.4, rail)
+    channel.line(block.width - 0.4, rail, "vss")
+    block.height = channel.finish(block.width)
+    block.channel = channel
+    return block
+
+
+def replica_body_row(library, dev):
+    """Switches, tails and output sources of both replica units, in one well at vdd."""
+    block = Block(library, "apf_replica_body")
+    switch, tail, source = dev["apf_switch"], dev["apf_tail"], dev["apf_repsource"]
+    gap = 0.4
+    y = 0.8 - switch.y0
+    channel = Channel(block, y + switch.y1)
+    rail = (0.0, 0.3)
+    x = 0.6
+    for u in range(2):
+        swt = block.place(switch, x - switch.x0, y)
+        x += switch.x1 - switch.x0 + gap
+        mt = block.place(tail, x - tail.x0, y)
+        x += tail.x1 - tail.x0 + gap
+        m8 = block.place(source, x - source.x0, y)
+        x += source.x1 - source.x0 + gap
+        sws = block.place(switch, x + switch.x1, y, mirror=True)
+        x += switch.x1 - switch.x0 + gap
+        m7 = block.place(source, x - source.x0, y)
+        x += source.x1 - source.x0 + gap + 0.6
+        block.hwire(M1, y, swt.term("bl")[0], swt.term("l")[2], 0.32)
+        block.hwire(M1, y, swt.term("r")[0], mt.term("l")[2], 0.32)
+        block.hwire(M1, y, sws.term("l")[0], sws.term("bl")[2], 0.32)
+        block.hwire(M1, y, m8.term("r")[0], sws.term("r")[2], 0.32)
+        for s in (swt, sws):
+            side = s.term("bl")
+            block.rect(M1, side[0], rail[0], side[2], side[3])
+            for pad in ("gt", "gb"):
+                block.box(M1, s.at(pad)[0], s.at(pad)[1] + (0.045 if pad == "gt" else -0.045), 0.16, 0.16)
+            block.via1(s.x, s.at("gt")[1] + 0.045)
+            channel.line(s.x, s.at("gt")[1] + 0.045, "vss")
+        for device in (mt, m8, m7):
+            band = device.term("bb")
+            block.rect(M1, device.x - 0.3, rail[0], device.x + 0.3, band[3])
+            block.via1(device.x, device.at("gt")[1] + 0.045)
+        channel.line(mt.x, mt.at("gt")[1] + 0.045, "vtail")
+        channel.line(m8.x, m8.at("gt")[1] + 0.045, "cmr")
+        channel.line(m7.x, m7.at("gt")[1] + 0.045, "cmr")
+        for device, side, net in ((mt, "r", f"tail{u}"), (m8, "l", "repp"), (m7, "l", f"ss{u}"),
+                                  (m7, "r", "repn")):
+            block.via1(*device.at(side))
+            channel.line(device.at(side)[0], device.at(side)[1], net)
+        xj = (m8.term("r")[2] + sws.term("r")[0]) / 2
+        block.via1(xj, y)
+        channel.line(xj, y, f"ss{u}")
+    block.width = x
+    block.rect(M1, 0.1, rail[0], x - 0.1, rail[1])
+    block.rect(NWELL, 0.6, y + switch.y0, x - 1.0, y + switch.y1)
+    block.via1(x - 0.4, 0.15)
+    channel.line(x - 0.4, 0.15, "vdd")
+    block.height = channel.finish(block.width)
+    block.channel = channel
+    return block
+
+
+def replica(library, dev):
+    """Rows from the bottom: Rs, mirrors, pairs, then the switches and sources."""
+    block = Block(library, "apf_replica")
+    rows = []
+    order = ["s1", "s2", "s5", "s6"]
+    centred = order + order[::-1]
+    for u in range(2):
+        strings = [f"{n}{u}" for n in (centred * RS_STRINGS)[:4 * RS_STRINGS]]
+        rows.append(rs_row(library, dev["apf_rs"], f"apf_replica_rs{u}", strings, RS_SERIES))
+    mirrors = {"s1": ("d1", "d1"), "s2": ("d2", "d2"), "s5": ("repp", "d1"), "s6": ("repn", "d2")}
+    arrays = ["s1", "s5", "s2", "s6"]
+    per_row = 4 * MIRROR_STRINGS * 2 // len(MIRROR_ROW_UNITS)
+    for k, u in enumerate(MIRROR_ROW_UNITS):
+        names = ((arrays + arrays[::-1]) * per_row)[:per_row]
+        strings = []
+        for n in names:
+            drain, gate = mirrors[n]
+            strings.append((f"{n}{u}", drain if drain.startswith("rep") else f"{drain}{u}", f"{gate}{u}"))
+        rows.append(string_row(library, dev["apf_mirror"], f"apf_replica_mirror{k}", strings,
+                               MIRROR_SERIES, body=False, well=False))
+    per_row = 2 * PAIR_STRINGS * 2 // len(PAIR_ROW_UNITS)
+    for k, u in enumerate(PAIR_ROW_UNITS):
+        names = (["1", "2", "2", "1"] * per_row)[:per_row]
+        strings = [(f"tail{u}", f"d{n}{u}", "dvp" if n == "1" else "dvn") for n in names]
+        rows.append(string_row(library, dev["apf_pair"], f"apf_replica_pair{k}", strings,
+                               PAIR_SERIES, body=True, well=True))
+    rows.append(replica_body_row(library, dev))
+    y = 0.0
+    drops = {}
+    for row in rows:
+        block.sub(row, 0, y)
+        for net in row.channel.buses:
+            drops.setdefault(net, []).append(y + row.channel.bus_y(net))
+        y += row.height + 1.0
+    block.height = y
+    block.width = max(row.width for row in rows)
+    block.drops = drops
+    return block
+
+
 # CORE
 # Rows from the bottom: the two C arrays, the triode row, OTA1, then the three
 # slices of OTA2. Fourth-metal trunks run up over the rows and drop onto the
@@ -542,7 +751,9 @@ TRUNK_WIDTH = 0.5
 
 def interleaved_columns():
     columns = []
-    for group in GROUPS:
+    for position, group in enumerate(GROUPS):
+        if position == len(GROUPS) // 2 + 1:
+            columns += [("repp", "mr", None, "vc")] * 2 + [("repn", "mr", None, "vc")] * 2
         three = {"vc": "vc", "g1": "g31", "g2": "g32", "g4": "g34"}[group]
         four = {"vc": "vc", "g1": "g41", "g2": "g42", "g4": "g44"}[group]
         columns.append(("bp", "bn", "m3", three))
@@ -550,7 +761,21 @@ def interleaved_columns():
     return columns
 
 
-def core(library, dev, unit, row_cells, caps):
+def trunks(block, drops, order, x, top, low=None):
+    """Fourth-metal trunks from the lowest drop to top, one a net."""
+    placed = {}
+    for net in order:
+        ys = drops[net]
+        bottom = low.get(net, min(ys)) if low else min(ys)
+        block.vwire(M4, x, bottom, top, TRUNK_WIDTH)
+        for y in ys:
+            block.via3(x, y)
+        placed[net] = x
+        x += TRUNK_PITCH
+    return placed
+
+
+def core(library, dev, unit, row_cells, caps, rep):
     block = Block(library, "apf_core")
     drivers = [("enb0", "g31"), ("enb1", "g32"), ("enb2", "g34"), ("enb0", "g41"), ("enb1", "g42"), ("enb2", "g44")]
     triodes = TriodeRow(library, dev, "apf_triode_row", interleaved_columns(), drivers)
@@ -567,7 +792,12 @@ def core(library, dev, unit, row_cells, caps):
         rows[name] = y
         block.sub(row_cells, 0, y)
         y += row_cells.height
-    block.height = y
+    x_rep = row_cells.width + 3.0
+    block.sub(rep, x_rep, rows["s0"])
+    height = max(y, rows["s0"] + rep.height)
+    straps = ["vdd", "vss", "vtail", "repp", "repn"]
+    strap_y = {net: height + 1.5 + 3.2 * k for k, net in enumerate(straps)}
+    block.height = strap_y[straps[-1]] + 1.5
 
     # slice buses to nets
     slices = {
@@ -582,33 +812,42 @@ def core(library, dev, unit, row_cells, caps):
             net = nets.get(bus, bus)
             drops.setdefault(net, []).append(rows[name] + bus_y(unit, bus))
     for bus in triodes.buses:
-        if bus.startswith("g") and bus[1] in "34":
+        if (bus.startswith("g") and bus[1] in "34") or bus == "mr":
             continue
         drops.setdefault(bus, []).append(y_triode + triodes.bus_y(bus))
-    order = ["vss", "vc", "m3", "m4", "enb0", "enb1", "enb2", "vtail", "cmb", "cmo",
-             "inp", "inn", "outp", "outn", "bp", "bn"]
+    order = ["vss", "vdd", "vc", "m3", "m4", "enb0", "enb1", "enb2", "vtail", "cmb", "cmo",
+             "inp", "inn", "outp", "outn", "repp", "repn"]
+    low = {"vss": caps.plate[0] + 1.0}
+    top = {net: strap_y.get(net, height) for net in order}
+    placed = {}
     x = 3.0
-    trunks = {}
     for net in order:
-        if net == "bp":
-            x = x_caps + caps.width / 2
-        elif net == "bn":
-            x = x_caps + caps.width + 16.0
-        trunks[net] = x
-        ys = drops[net]
-        low = min(ys)
-        if net in ("bp", "bn"):
-            low = caps.bus[0] + 0.3
-        if net == "vss":
-            low = caps.plate[0] + 1.0
-            block.rect(M3, x - 0.5, low - 0.5, x_caps + 1.0, low + 0.5)
-            block.via3(x, low)
-        block.vwire(M4, x, low, block.height - 0.3, TRUNK_WIDTH)
-        for yy in ys:
-            block.via3(x, yy)
-        block.label(M4, x, block.height - 0.5, net)
+        placed.update(trunks(block, drops, [net], x, top[net], low))
         x += TRUNK_PITCH
-    block.label(M2, DUMMY_WIDTH_X_VDD, block.height - 0.3, "vdd")
+    block.rect(M3, placed["vss"] - 0.5, low["vss"] - 0.5, x_caps + 1.0, low["vss"] + 0.5)
+    block.via3(placed["vss"], low["vss"])
+    for net, x in (("bp", x_caps + caps.width / 2), ("bn", x_caps + caps.width + 16.0)):
+        placed.update(trunks(block, drops, [net], x, height, {net: caps.bus[0] + 0.3}))
+
+    # replica trunks, joined to the core by fifth-metal straps
+    rep_drops = {net: [rows["s0"] + y for y in ys] for net, ys in rep.drops.items()}
+    rep_order = sorted(rep_drops, key=lambda n: (n not in straps, n))
+    x = x_rep + 2.0
+    for net in rep_order:
+        trunks(block, rep_drops, [net], x, strap_y.get(net, height))
+        if net in straps:
+            block.via4(x, strap_y[net])
+            block.via4(placed[net], strap_y[net])
+            block.hwire(M5, strap_y[net], placed[net] - 0.8, x + 0.8, 1.6)
+        else:
+            placed[net] = x
+        x += TRUNK_PITCH
+
+    # port labels at the trunk tops
+    ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "bp", "bn", "m3", "m4", "cmb", "cmo", "cmr",
+             "repp", "repn", "dvp", "dvn", "vc", "vtail", "enb0", "enb1", "enb2"]
+    for net in ports:
+        block.label(M4, placed[net], top.get(net, height) - 0.5, net)
     return block
 
 
@@ -627,7 +866,8 @@ def main():
         trires.block.label(M3, 0.3, trires.bus_y(net), net)
     trires.block.label(M1, 1.0, 0.3, "vss")
     caps = cap_array(library, dev)
-    top = core(library, dev, unit, row, caps)
+    rep = replica(library, dev)
+    top = core(library, dev, unit, row, caps, rep)
     for cell in (row, trires.block, top):
         write(cell.cell)
 
