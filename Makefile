@@ -6,7 +6,7 @@ BENCHES := ac tran stab
 export PYTHONPATH := $(CURDIR)/python
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all typical test unit signoff pending plot gmid review crossings clean
+.PHONY: all typical test unit signoff pending layout plot gmid review crossings clean
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim exits non-zero on a missed row too, so its own table decides;
@@ -28,7 +28,7 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -37,9 +37,19 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
+# LAYOUT OF THE CORE
+# Kit devices come from Magic's generators, one run each, into build/layout/devices
+layout: build/layout/apf_core.gds
+
+build/layout/apf_core.gds: layout/apf_core.py layout/device.tcl
+	$(PYTHON) layout/apf_core.py
+
 # RECORDS OUTSIDE CI
 plot: build/typical/spec/table.md
 	$(PYTHON) scripts/plot_codes.py build/typical/spec/ac/tt doc/figures/code_sweep.png
+
+doc/layout.png: build/layout/apf_core.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< apf_core $@ 3 110
 
 gmid:
 	$(PYTHON) -m apftools.gmid --out doc/gmid

@@ -476,3 +476,117 @@ trim device to 0.26 uA while the replica needs about 0.4 uA. The fixed part trac
 at fs, so the missing range is that of the loop itself, and a lower fixed
 current in the loop (XMF) would give the trim both more range and a smaller
 share of the offset.
+
+Layout of the core
+==================
+
+The core is drawn by ``layout/apf_core.py``. Every device comes from the
+kit's own Magic generator, one Magic run a device (``layout/device.tcl``),
+and the script places and wires the cells with straight metal. The checks
+below are those of ``signoff run signoff/apf_core.toml`` (KLayout deck,
+Magic's full rules, netgen LVS) unless another command is named.
+
+Kit cells that touched
+----------------------
+
+The first unit had its kit cells abutted, ring against ring. KLayout and
+Magic found psdm.1, nsdm.1 and diff/tap.3 at every shared edge, because the
+implant and tap of two generator rings meet with less than their spacing.
+
+Fix: 0.4 um between kit cells. The devices of one well at one potential get a
+drawn nwell over the gap.
+
+Side ring metal on the switches
+-------------------------------
+
+The generator's ring metal on the top, bottom and left sides of a switch put
+two mcon at each corner closer than 0.19 um (ct.2, mcon.2).
+
+Fix: the switches are drawn with ring metal on one side only (viagl), and the
+mirrored copy serves the other side of the unit.
+
+Via pads on narrower wires
+--------------------------
+
+A 0.32 um via pad on a 0.30 um first-metal wire left a 0.01 um step that sat
+0.035 um from the next strip (m1.2).
+
+Fix: first-metal wires that carry vias are drawn 0.32 um wide.
+
+Gate pads under the minimum area
+--------------------------------
+
+The generator's gate pad of a 0.42/0.15 device is 0.067 um2 against the
+0.083 um2 of met1.6, so an unused pad fails on its own. A pad enlarged about
+its centre then came within 0.115 um of the drain strip.
+
+Fix: each unused pad is extended away from the strips only.
+
+Rs of neighbouring units
+------------------------
+
+The outer Rs of two adjacent units sat 0.27 um apart in psdm (0.38 um).
+
+Fix: the unit is 13.32 um wide and the outer mirrors moved in by 0.06 um.
+
+Inverter sources on the substrate
+---------------------------------
+
+The NMOS sources of the triode gate inverters were tied to their own ring, so
+they reached vss only through the substrate, which LVS refuses.
+
+Fix: a first-metal rail under the triode row, with its own line to the vss
+bus.
+
+A trunk beside the triode row
+-----------------------------
+
+The bn trunk was first placed over the middle of the bn capacitor array, 15 um
+beyond the end of the narrower triode row, so R3's n-side devices lost bn
+(LVS: bn lacks four nfet_01v8_lvt source/drain, and a via3 pad left alone
+broke m3.6).
+
+Fix: the bn trunk runs inside both the array's bus and the triode row.
+
+C as unit arrays
+----------------
+
+The kit's MIM generator stops at 30 um a side, so each 75.5 um C is a 3 x 3
+array of 25.17 um units (within 0.03 % of the area), and the schematic lists
+the nine units. Their extra perimeter moves f0 a little (ac bench at tt,
+schematic, ``signoff sim signoff/apf.toml ac --corner tt``):
+
+===========  ===========  ==========
+Figure       one 75.5 um  nine units
+===========  ===========  ==========
+f0_code0     0.489 MHz    0.485 MHz
+f0_code7     2.105 MHz    2.089 MHz
+flat_db      0.234 dB     0.235 dB
+===========  ===========  ==========
+
+Extracted load on b and out
+---------------------------
+
+The cap bench of ``signoff/apf_core.toml`` drives each of bp, bn, outp and
+outn with a 1 MHz source while the core sits at its operating point, and
+reads the capacitance from the imaginary part of the current:
+
+========  =========  =========  ===========
+Node      schematic  extracted  extracted,
+          tt         tt         ss / ff
+========  =========  =========  ===========
+bp        11.80 pF   12.61 pF   13.99 / 11.30 pF
+bn        11.80 pF   12.60 pF   13.99 / 11.29 pF
+outp      200 fF     520 fF     522 / 516 fF
+========  =========  =========  ===========
+
+Of the 0.81 pF added on b, 0.53 pF is what Magic extracts between the fourth
+metal over each MIM top plate and the third-metal bottom plate (59 fF a unit,
+found on a 3 x 3 array alone). The capm plate lies between them, so this part
+is likely counted twice, but the kit's extraction is what the sign-off
+simulates. The out node carries 2.6 times its schematic load: 27 units each
+bring a 20 um second-metal line from the mirror row to the source row and a
+drop to the channel, and outp runs beside outn in four channels and on a
+480 um trunk (97 fF between them). The 165 fF that the out pole allows with
+the next stage is not met by the core alone, and flatness at ff_hot has not
+been simulated on the extracted core yet.

@@ -818,7 +818,7 @@ def core(library, dev, unit, row_cells, caps, rep):
     order = ["vss", "vdd", "vc", "m3", "m4", "enb0", "enb1", "enb2", "vtail", "cmb", "cmo",
              "inp", "inn", "outp", "outn", "repp", "repn"]
     low = {"vss": caps.plate[0] + 1.0}
-    top = {net: strap_y.get(net, height) for net in order}
+    top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn"]}
     placed = {}
     x = 3.0
     for net in order:
@@ -827,14 +827,15 @@ def core(library, dev, unit, row_cells, caps, rep):
     block.rect(M3, placed["vss"] - 0.5, low["vss"] - 0.5, x_caps + 1.0, low["vss"] + 0.5)
     block.via3(placed["vss"], low["vss"])
     for net, x in (("bp", x_caps + caps.width / 2), ("bn", x_caps + caps.width + 16.0)):
-        placed.update(trunks(block, drops, [net], x, height, {net: caps.bus[0] + 0.3}))
+        placed.update(trunks(block, drops, [net], x, top[net], {net: caps.bus[0] + 0.3}))
 
     # replica trunks, joined to the core by fifth-metal straps
     rep_drops = {net: [rows["s0"] + y for y in ys] for net, ys in rep.drops.items()}
     rep_order = sorted(rep_drops, key=lambda n: (n not in straps, n))
     x = x_rep + 2.0
     for net in rep_order:
-        trunks(block, rep_drops, [net], x, strap_y.get(net, height))
+        top.setdefault(net, strap_y.get(net, max(rep_drops[net]) + 1.0))
+        trunks(block, rep_drops, [net], x, strap_y.get(net, max(rep_drops[net]) + 1.0))
         if net in straps:
             block.via4(x, strap_y[net])
             block.via4(placed[net], strap_y[net])
@@ -847,7 +848,7 @@ def core(library, dev, unit, row_cells, caps, rep):
     ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "bp", "bn", "m3", "m4", "cmb", "cmo", "cmr",
              "repp", "repn", "dvp", "dvn", "vc", "vtail", "enb0", "enb1", "enb2"]
     for net in ports:
-        block.label(M4, placed[net], top.get(net, height) - 0.5, net)
+        block.label(M4, placed[net], top[net] - 0.5, net)
     return block
 
 
