@@ -79,10 +79,10 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | Runs the whole circuit at tt (benches ac, tran, stab) and prints signoff's table of the results |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | Runs the unit tests, draws the core (`make layout`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what is missing (ngspice and make from Debian, pytest from
-PyPI) and calls `make test`.
+`.ci/run` installs what is missing (ngspice and make from Debian, pytest and
+gdstk from PyPI) and calls `make test`.
 
 The project needs the sign-off tool `signoff` (on the machine's PATH). It
 judges every row of `signoff/apf.limits.toml`, an equal copy of the locked
@@ -97,6 +97,7 @@ Longer records, not run by CI:
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, and the kit's mismatch slope from a fixed-seed sample |
 | `make plot` | `doc/figures/code_sweep.png` from the tt run of the ac bench (needs matplotlib, which `.ci/run` does not install) |
 | `make review` | The review runs of `doc/design_review.rst`, with a 30-sample mismatch run that takes each sample apart, recorded in `doc/review_runs.rst` |
+| `make doc/layout.png` | The picture of the drawn core below (needs matplotlib) |
 | `make crossings` | ac, tran and stab once at each crossing of the specification's ranges (`review/crossings.toml`), recorded in `doc/crossings.rst`; `make -j2 crossings` runs two corners at a time |
 
 ## Pins
@@ -137,13 +138,58 @@ clean clones of these cells took 10.9 and 9.4 minutes of wall time on 8 cores
 | Path | Contents |
 |---|---|
 | `cells/` | One block a file: apf_ota, apf_trires, apf_cmfb, apf_replica, apf_servo, apf_bias, apf_core, apf_top |
-| `benches/` | The three benches and their posts |
+| `benches/` | The three benches and their posts, and `core_cap.sp` for the drawn core |
 | `python/apftools/` | Raw-file reader, response and tone measurements, gm/ID tables |
 | `review/` | Review decks and configurations: `review.toml` (`make review`), `unit.toml` (unit cell, HD3 split, replica offset), `crossings.toml` (`make crossings`) |
 | `tests/` | Unit tests of the measurement code; inputs in `tests/cases/` |
-| `signoff/` | `apf.toml`, the locked `apf.limits.toml` and `pending` |
+| `layout/` | `apf_core.py`, the gdstk script that places and wires the core, and `device.tcl`, which has Magic draw one kit device |
+| `signoff/` | `apf.toml`, the locked `apf.limits.toml`, `apf_core.toml` for the drawn core, and `pending` |
 | `doc/` | Design review, design notes, review runs, gm/ID tables, figures |
 
 ![code sweep](doc/figures/code_sweep.png)
 
 The plot is from the ac bench at tt on the schematic (`make plot`).
+
+## Layout
+
+`make layout` writes `build/layout/apf_core.gds`. Magic's generator of the kit
+draws each distinct device once (`layout/device.tcl`, one Magic run a device),
+and `layout/apf_core.py` places and wires them with straight metal:
+
+- Each slice is one row of nine unit cells with a dummy column at each end.
+  The groups of weight 4, 2, 1, 2, 4 sit symmetrically about the row's centre
+  and the right half is mirrored, so each group's input pairs share a
+  centroid (the single unit of weight 1 sits on the centre line). Every port
+  of a unit climbs on second metal to a channel of third-metal buses above
+  the row.
+- The triode units of R3 and R4 alternate in one row, with the four columns
+  of Rrep in its middle and the six gate inverters at its end.
+- C is a mirrored pair of 3 x 3 arrays of 25.17 um MIM units.
+- The replica's pair, mirror and Rs arrays are rows of series strings beside
+  OTA2, each row holding both arrays of a pair (or all four mirrors) in
+  common-centroid order.
+- Fourth-metal trunks tie the row buses together and carry the port labels;
+  fifth-metal straps join the replica's trunks to the core's.
+
+`signoff run signoff/apf_core.toml` judges the drawn core, with the slice and
+apf_trires as cells of their own:
+
+| Check | apf_core | apf_ota_slice | apf_trires |
+|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 errors | 0 errors | 0 errors |
+| LVS, netgen | match | match | match |
+| Area | 0.167 mm2 (budget 0.17 mm2) | 15 255 um2 | 902 um2 |
+
+The cap bench (`benches/core_cap.sp`) measures the extracted core at its
+operating point, schematic figures in parentheses:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cap.cb_pf, C on bp | 12.61 (11.80) | 13.99 | 11.30 |
+| cap.cout_ff, C on outp | 520 (200) | 522 | 516 |
+
+The out node carries 2.6 times its schematic load, above the 165 fF that the
+out pole allows with the next stage. `signoff/apf.toml` still simulates the
+core's schematic (see `signoff/pending` and the design notes).
+
+![core layout](doc/layout.png)
