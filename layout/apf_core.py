@@ -329,7 +329,9 @@ def unit_cell(library, dev):
 # group's pairs share a centroid.
 SLICE_ORDER = [("enb2", False), ("enb2", False), ("enb1", False), ("vss", False), ("enb0", False),
                ("vss", True), ("enb1", True), ("enb2", True), ("enb2", True)]
-BUSES = ["vss", "vdd", "enb0", "enb1", "enb2", "vtail", "cmc", "ip", "in", "outp", "outn"]
+# outp and outn, and the two inputs, sit apart to keep their coupling out of
+# the differential load
+BUSES = ["outp", "ip", "vss", "enb0", "enb1", "enb2", "vtail", "cmc", "vdd", "in", "outn"]
 BUS_PITCH = 0.8
 DUMMY_WIDTH = 4.6
 DUMMY_WIDTH_X_VDD = 0.35
@@ -419,14 +421,14 @@ TRIODE_PITCH = 5.25
 
 
 class TriodeRow:
-    def __init__(self, library, dev, name, columns, drivers):
+    def __init__(self, library, dev, name, columns, drivers, order=()):
         self.block = block = Block(library, name)
         triode, drivep, driven = dev["apf_triode"], dev["apf_drivep"], dev["apf_driven"]
         gap = 0.4
         y_n = 1.5
         y_p = y_n + triode.y1 - triode.y0 + gap
         self.top = y_p + triode.terms["bt"][3]
-        self.buses = []
+        self.buses = list(order)
         for column in columns:
             for net in column:
                 if net and net not in self.buses:
@@ -778,7 +780,8 @@ def trunks(block, drops, order, x, top, low=None):
 def core(library, dev, unit, row_cells, caps, rep):
     block = Block(library, "apf_core")
     drivers = [("enb0", "g31"), ("enb1", "g32"), ("enb2", "g34"), ("enb0", "g41"), ("enb1", "g42"), ("enb2", "g44")]
-    triodes = TriodeRow(library, dev, "apf_triode_row", interleaved_columns(), drivers)
+    triodes = TriodeRow(library, dev, "apf_triode_row", interleaved_columns(), drivers,
+                        order=["bp", "m3", "bn", "vc", "outp", "m4", "outn"])
     x_caps = 4.0
     block.sub(caps, x_caps, 0)
     block.sub(caps, x_caps + caps.width + 1.0, 0, mirror=True)
@@ -815,8 +818,8 @@ def core(library, dev, unit, row_cells, caps, rep):
         if (bus.startswith("g") and bus[1] in "34") or bus == "mr":
             continue
         drops.setdefault(bus, []).append(y_triode + triodes.bus_y(bus))
-    order = ["vss", "vdd", "vc", "m3", "m4", "enb0", "enb1", "enb2", "vtail", "cmb", "cmo",
-             "inp", "inn", "outp", "outn", "repp", "repn"]
+    order = ["vss", "outp", "vdd", "outn", "vc", "inp", "enb0", "inn", "enb1", "m3", "enb2", "m4",
+             "vtail", "cmb", "repp", "cmo", "repn"]
     low = {"vss": caps.plate[0] + 1.0}
     top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn"]}
     placed = {}
