@@ -571,22 +571,35 @@ The cap bench of ``signoff/apf_core.toml`` drives each of bp, bn, outp and
 outn with a 1 MHz source while the core sits at its operating point, and
 reads the capacitance from the imaginary part of the current:
 
-========  =========  =========  ===========
+========  =========  =========  ================
 Node      schematic  extracted  extracted,
-          tt         tt         ss / ff
-========  =========  =========  ===========
-bp        11.80 pF   12.61 pF   13.99 / 11.30 pF
-bn        11.80 pF   12.60 pF   13.99 / 11.29 pF
-outp      200 fF     520 fF     522 / 516 fF
-========  =========  =========  ===========
+          tt         tt         ss_cold / ff_hot
+========  =========  =========  ================
+bp        11.80 pF   12.59 pF   13.97 / 11.27 pF
+bn        11.80 pF   12.62 pF   14.01 / 11.31 pF
+outp      200 fF     467 fF     470 / 463 fF
+========  =========  =========  ================
 
-Of the 0.81 pF added on b, 0.53 pF is what Magic extracts between the fourth
+Of the 0.8 pF added on b, 0.53 pF is what Magic extracts between the fourth
 metal over each MIM top plate and the third-metal bottom plate (59 fF a unit,
 found on a 3 x 3 array alone). The capm plate lies between them, so this part
 is likely counted twice, but the kit's extraction is what the sign-off
-simulates. The out node carries 2.6 times its schematic load: 27 units each
-bring a 20 um second-metal line from the mirror row to the source row and a
-drop to the channel, and outp runs beside outn in four channels and on a
-480 um trunk (97 fF between them). The 165 fF that the out pole allows with
+simulates. bn carries 42 fF more than bp, since its fifth-metal strap to the trunk
+crosses the bp array. The out node carries 2.3 times its schematic load: 27
+units each bring a 20 um second-metal line from the mirror row to the source
+row and a drop to the channel, and outp runs through four channels and on a
+trunk over three slice rows. The 165 fF that the out pole allows with
 the next stage is not met by the core alone, and flatness at ff_hot has not
 been simulated on the extracted core yet.
+
+outp beside outn
+----------------
+
+In the first drawn core, outp and outn were neighbouring buses in every
+channel and neighbouring trunks, with 97 fF between them, which the
+differential mode sees twice. The two inputs of each slice were neighbours
+too. Extracted outp was 303 fF of wiring, 536 fF with the devices (cap bench,
+tt).
+
+Fix: each pair sits at the two ends of its channel and apart in the trunk
+order. outp to outn fell to 23 fF and the cap bench reads 467 fF at tt.

@@ -782,22 +782,24 @@ def core(library, dev, unit, row_cells, caps, rep):
     drivers = [("enb0", "g31"), ("enb1", "g32"), ("enb2", "g34"), ("enb0", "g41"), ("enb1", "g42"), ("enb2", "g44")]
     triodes = TriodeRow(library, dev, "apf_triode_row", interleaved_columns(), drivers,
                         order=["bp", "m3", "bn", "vc", "outp", "m4", "outn"])
-    x_caps = 4.0
-    block.sub(caps, x_caps, 0)
-    block.sub(caps, x_caps + caps.width + 1.0, 0, mirror=True)
-    block.rect(M3, x_caps + caps.width - 0.5, caps.plate[0], x_caps + caps.width + 1.5, caps.plate[1])
-    y = caps.height + 2.0
-    y_triode = y
-    block.sub(triodes.block, 0, y)
-    y += triodes.height + 1.0
+    y_triode = 0.0
+    block.sub(triodes.block, 0, y_triode)
+    y = triodes.height + 1.0
     rows = {}
     for name in ("ota1", "s0", "s1", "s2"):
         rows[name] = y
         block.sub(row_cells, 0, y)
         y += row_cells.height
-    x_rep = row_cells.width + 3.0
-    block.sub(rep, x_rep, rows["s0"])
-    height = max(y, rows["s0"] + rep.height)
+
+    # C under the replica, which sits beside OTA2
+    x_caps = max(row_cells.width, triodes.width) + 3.0
+    block.sub(caps, x_caps, 0)
+    block.sub(caps, x_caps + caps.width + 1.0, 0, mirror=True)
+    block.rect(M3, x_caps + caps.width - 0.5, caps.plate[0], x_caps + caps.width + 1.5, caps.plate[1])
+    x_rep = x_caps
+    y_rep = max(rows["s0"], caps.height + 3.0)
+    block.sub(rep, x_rep, y_rep)
+    height = max(y, y_rep + rep.height)
     straps = ["vdd", "vss", "vtail", "repp", "repn"]
     strap_y = {net: height + 1.5 + 3.2 * k for k, net in enumerate(straps)}
     block.height = strap_y[straps[-1]] + 1.5
@@ -820,20 +822,31 @@ def core(library, dev, unit, row_cells, caps, rep):
         drops.setdefault(bus, []).append(y_triode + triodes.bus_y(bus))
     order = ["vss", "outp", "vdd", "outn", "vc", "inp", "enb0", "inn", "enb1", "m3", "enb2", "m4",
              "vtail", "cmb", "repp", "cmo", "repn"]
-    low = {"vss": caps.plate[0] + 1.0}
+    low = {}
     top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn"]}
     placed = {}
     x = 3.0
     for net in order:
         placed.update(trunks(block, drops, [net], x, top[net], low))
         x += TRUNK_PITCH
-    block.rect(M3, placed["vss"] - 0.5, low["vss"] - 0.5, x_caps + 1.0, low["vss"] + 0.5)
-    block.via3(placed["vss"], low["vss"])
-    for net, x in (("bp", x_caps + caps.width / 2), ("bn", x_caps + caps.width + 16.0)):
-        placed.update(trunks(block, drops, [net], x, top[net], {net: caps.bus[0] + 0.3}))
+
+    # the plates reach the vss trunk on third metal under OTA1's Rs
+    y_plate = rows["ota1"] + 20.0
+    block.rect(M3, placed["vss"] - 0.5, y_plate - 0.5, x_caps + 1.0, y_plate + 0.5)
+    block.via3(placed["vss"], y_plate)
+
+    # the top plates reach their trunks on fifth metal
+    for k, (net, x) in enumerate((("bp", 44.0), ("bn", 48.0))):
+        low[net] = caps.bus[0] + 1.6 + 3.4 * k
+        placed.update(trunks(block, drops, [net], x, top[net], {net: min(min(drops[net]), low[net] - 0.6)}))
+        x_bus = x_caps + (0.5 + k) * caps.width + k * 1.0
+        block.rect(M4, x_bus - 0.6, caps.bus[0], x_bus + 0.6, low[net] + 0.6)
+        block.via4(x_bus, low[net])
+        block.via4(x, low[net])
+        block.hwire(M5, low[net], x - 0.8, x_bus + 0.8, 1.6)
 
     # replica trunks, joined to the core by fifth-metal straps
-    rep_drops = {net: [rows["s0"] + y for y in ys] for net, ys in rep.drops.items()}
+    rep_drops = {net: [y_rep + y for y in ys] for net, ys in rep.drops.items()}
     rep_order = sorted(rep_drops, key=lambda n: (n not in straps, n))
     x = x_rep + 2.0
     for net in rep_order:

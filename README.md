@@ -157,14 +157,16 @@ draws each distinct device once (`layout/device.tcl`, one Magic run a device),
 and `layout/apf_core.py` places and wires them with straight metal:
 
 - Each slice is one row of nine unit cells with a dummy column at each end.
-  The groups of weight 4, 2, 1, 2, 4 sit symmetrically about the row's centre
-  and the right half is mirrored, so each group's input pairs share a
-  centroid (the single unit of weight 1 sits on the centre line). Every port
+  Each group's units sit symmetrically about the row's centre (weight 4 at
+  the ends, then weight 2, the two always-on units, and the unit of weight 1
+  on the centre line), and the right half is mirrored, so each group's input
+  pairs share a centroid. Every port
   of a unit climbs on second metal to a channel of third-metal buses above
   the row.
-- The triode units of R3 and R4 alternate in one row, with the four columns
-  of Rrep in its middle and the six gate inverters at its end.
-- C is a mirrored pair of 3 x 3 arrays of 25.17 um MIM units.
+- The triode units of R3 and R4 alternate in one row under OTA1, with the
+  four columns of Rrep in its middle and the six gate inverters at its end.
+- C is a mirrored pair of 3 x 3 arrays of 25.17 um MIM units, under the
+  replica.
 - The replica's pair, mirror and Rs arrays are rows of series strings beside
   OTA2, each row holding both arrays of a pair (or all four mirrors) in
   common-centroid order.
@@ -178,17 +180,17 @@ apf_trires as cells of their own:
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors | 0 errors | 0 errors |
 | LVS, netgen | match | match | match |
-| Area | 0.167 mm2 (budget 0.17 mm2) | 15 255 um2 | 902 um2 |
+| Area | 0.154 mm2 (budget 0.16 mm2) | 15 255 um2 | 902 um2 |
 
 The cap bench (`benches/core_cap.sp`) measures the extracted core at its
 operating point, schematic figures in parentheses:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cap.cb_pf, C on bp | 12.61 (11.80) | 13.99 | 11.30 |
-| cap.cout_ff, C on outp | 520 (200) | 522 | 516 |
+| cap.cb_pf, C on bp | 12.59 (11.80) | 13.97 | 11.27 |
+| cap.cout_ff, C on outp | 467 (200) | 470 | 463 |
 
-The out node carries 2.6 times its schematic load, above the 165 fF that the
+The out node carries 2.3 times its schematic load, above the 165 fF that the
 out pole allows with the next stage. `signoff/apf.toml` still simulates the
 core's schematic (see `signoff/pending` and the design notes).
 
