@@ -603,3 +603,26 @@ tt).
 
 Fix: each pair sits at the two ends of its channel and apart in the trunk
 order. outp to outn fell to 23 fF and the cap bench reads 467 fF at tt.
+
+A trial ac run on the extracted core
+------------------------------------
+
+One ac run at tt used the extracted core in place of its schematic, with a
+copy of ``signoff/apf.toml`` that lists apf_core with its layout key (run
+outside the project's configurations, so not a sign-off). The bench still
+adds its own wire-load estimates on b and out.
+
+============  =========  =========
+Figure        schematic  extracted
+============  =========  =========
+f0_code0      0.485 MHz  0.445 MHz
+f0_code7      2.089 MHz  1.904 MHz
+f0_near       0.958 MHz  1.089 MHz (code 3)
+flat_db       0.235 dB   0.560 dB
+noise_nv      75.5       69.7
+============  =========  =========
+
+f0 falls by the 6.7 % that b gained, and f0_code7 misses its 2 MHz. The
+flatness is lost at 10 MHz (gain_10mhz_db -0.56 dB), where the out node's
+extra 0.27 pF sets a lower out pole. Both need the design, not the drawing:
+about 6.5 % less MIM on b, and less load on out.

@@ -28,7 +28,6 @@ DEVICES = {
     "apf_cap": ("cap_mim_m3_1", "w 25.17 l 25.17"),
 }
 
-LI, MCON = (67, 20), (67, 44)
 M1, VIA1 = (68, 20), (68, 44)
 M2, VIA2 = (69, 20), (69, 44)
 M3, VIA3 = (70, 20), (70, 44)
@@ -98,10 +97,6 @@ class Device:
         box = self.cell.bounding_box()
         self.x0, self.y0 = box[0]
         self.x1, self.y1 = box[1]
-
-    def center(self, term):
-        r = self.terms[term]
-        return (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
 
 
 class Placed:
@@ -334,7 +329,6 @@ SLICE_ORDER = [("enb2", False), ("enb2", False), ("enb1", False), ("vss", False)
 BUSES = ["outp", "ip", "vss", "enb0", "enb1", "enb2", "vtail", "cmc", "vdd", "in", "outn"]
 BUS_PITCH = 0.8
 DUMMY_WIDTH = 4.6
-DUMMY_WIDTH_X_VDD = 0.35
 
 
 def dummy_column(library, dev, unit):
@@ -344,6 +338,8 @@ def dummy_column(library, dev, unit):
     x = DUMMY_WIDTH - 1.6
     x_vdd, x_vss = 0.35, 0.95
     g = unit.geometry
+
+    # dummies with every terminal on their rail, which LVS drops
     r = block.place(rs, x, g["y_rs"])
     m = block.place(mirror, x, g["y_mirror"])
     p = block.place(pair, x, g["y_pair"])
@@ -365,6 +361,8 @@ def dummy_column(library, dev, unit):
     block.via1(x, top[1] + 0.8)
     block.vwire(M2, x, top[1] + 0.8, m.at("l")[1], 0.4)
     block.hwire(M2, m.at("l")[1], x_vss, x, 0.4)
+
+    # rails, and the lines that join them from row to row
     block.rect(M1, 0, 0.0, DUMMY_WIDTH, g["y_rs"] + rs.terms["bb"][3])
     block.rect(M1, 0, g["band"][0], DUMMY_WIDTH, g["band"][1])
     block.rect(M1, 0, g["rail"][0], DUMMY_WIDTH, g["rail"][1])
@@ -376,7 +374,6 @@ def dummy_column(library, dev, unit):
     block.via1(x_vdd, (g["rail"][0] + g["rail"][1]) / 2)
     block.via2(x_vss, bus_y(unit, "vss"))
     block.via2(x_vdd, bus_y(unit, "vdd"))
-    block.x_vss, block.x_vdd = x_vss, x_vdd
     return block
 
 
@@ -523,7 +520,7 @@ def cap_array(library, dev):
     cap = dev["apf_cap"]
     px = cap.x1 - cap.x0
     py = 26.1
-    top, bottom = cap.terms["top"], cap.terms["bottom"]
+    top = cap.terms["top"]
     x0 = -cap.x0
     y0 = -cap.y0
     for i in range(CAP_COLUMNS):
