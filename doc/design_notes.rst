@@ -577,15 +577,15 @@ Node      schematic  extracted  extracted,
 ========  =========  =========  ================
 bp        11.80 pF   12.59 pF   13.97 / 11.27 pF
 bn        11.80 pF   12.62 pF   14.01 / 11.31 pF
-outp      200 fF     467 fF     470 / 463 fF
+outp      200 fF     455 fF     458 / 452 fF
 ========  =========  =========  ================
 
 Of the 0.8 pF added on b, 0.53 pF is what Magic extracts between the fourth
 metal over each MIM top plate and the third-metal bottom plate (59 fF a unit,
 found on a 3 x 3 array alone). The capm plate lies between them, so this part
 is likely counted twice, but the kit's extraction is what the sign-off
-simulates. bn carries 42 fF more than bp, since its fifth-metal strap to the trunk
-crosses the bp array. The out node carries 2.3 times its schematic load: 27
+simulates. bn carries 30 fF more than bp, most of it to vdd; the straps from the two
+arrays to their trunks are of one length. The out node carries 2.3 times its schematic load: 27
 units each bring a 20 um second-metal line from the mirror row to the source
 row and a drop to the channel, and outp runs through four channels and on a
 trunk over three slice rows. The 165 fF that the out pole allows with
@@ -602,7 +602,8 @@ too. Extracted outp was 303 fF of wiring, 536 fF with the devices (cap bench,
 tt).
 
 Fix: each pair sits at the two ends of its channel and apart in the trunk
-order. outp to outn fell to 23 fF and the cap bench reads 467 fF at tt.
+order, and the core's trunks are 4 um apart. outp to outn fell to 22 fF and
+the cap bench reads 455 fF at tt.
 
 A trial ac run on the extracted core
 ------------------------------------

@@ -326,7 +326,7 @@ SLICE_ORDER = [("enb2", False), ("enb2", False), ("enb1", False), ("vss", False)
                ("vss", True), ("enb1", True), ("enb2", True), ("enb2", True)]
 # outp and outn, and the two inputs, sit apart to keep their coupling out of
 # the differential load
-BUSES = ["outp", "ip", "vss", "enb0", "enb1", "enb2", "vtail", "cmc", "vdd", "in", "outn"]
+BUSES = ["outp", "ip", "vdd", "enb0", "enb1", "enb2", "vtail", "cmc", "vss", "in", "outn"]
 BUS_PITCH = 0.8
 DUMMY_WIDTH = 4.6
 
@@ -741,10 +741,12 @@ def replica(library, dev):
 
 
 # CORE
-# Rows from the bottom: the two C arrays, the triode row, OTA1, then the three
-# slices of OTA2. Fourth-metal trunks run up over the rows and drop onto the
-# row buses; each trunk carries its port's label at its top end.
+# Rows from the bottom: the triode row, OTA1, then the three slices of OTA2,
+# with the replica beside OTA2 and the two C arrays under it. Fourth-metal
+# trunks run up over the rows and drop onto the row buses; each trunk carries
+# its port's label at its top end.
 TRUNK_PITCH = 2.0
+CORE_PITCH = 4.0  # wider over the slices, where the trunks run long side by side
 TRUNK_WIDTH = 0.5
 
 
@@ -822,18 +824,18 @@ def core(library, dev, unit, row_cells, caps, rep):
     low = {}
     top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn"]}
     placed = {}
-    x = 3.0
+    x = 7.0
     for net in order:
         placed.update(trunks(block, drops, [net], x, top[net], low))
-        x += TRUNK_PITCH
+        x += CORE_PITCH
 
     # the plates reach the vss trunk on third metal under OTA1's Rs
     y_plate = rows["ota1"] + 20.0
     block.rect(M3, placed["vss"] - 0.5, y_plate - 0.5, x_caps + 1.0, y_plate + 0.5)
     block.via3(placed["vss"], y_plate)
 
-    # the top plates reach their trunks on fifth metal
-    for k, (net, x) in enumerate((("bp", 44.0), ("bn", 48.0))):
+    # the top plates reach their trunks on fifth metal, both straps of one length
+    for k, (net, x) in enumerate((("bp", 3.0), ("bn", 3.0 + caps.width + 1.0))):
         low[net] = caps.bus[0] + 1.6 + 3.4 * k
         placed.update(trunks(block, drops, [net], x, top[net], {net: min(min(drops[net]), low[net] - 0.6)}))
         x_bus = x_caps + (0.5 + k) * caps.width + k * 1.0
