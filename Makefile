@@ -49,7 +49,7 @@ plot: build/typical/spec/table.md
 	$(PYTHON) scripts/plot_codes.py build/typical/spec/ac/tt doc/figures/code_sweep.png
 
 doc/layout.png: build/layout/apf_core.gds scripts/layout_png.py
-	$(PYTHON) scripts/layout_png.py $< apf_core $@ 3 110
+	$(PYTHON) scripts/layout_png.py $< apf_core $@ 5 150
 
 gmid:
 	$(PYTHON) -m apftools.gmid --out doc/gmid

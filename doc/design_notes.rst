@@ -575,7 +575,7 @@ reads the capacitance from the imaginary part of the current:
 Node      schematic  extracted  extracted,
           tt         tt         ss_cold / ff_hot
 ========  =========  =========  ================
-bp        11.80 pF   12.59 pF   13.97 / 11.27 pF
+bp        11.80 pF   12.59 pF   13.98 / 11.28 pF
 bn        11.80 pF   12.62 pF   14.01 / 11.31 pF
 outp      200 fF     455 fF     458 / 452 fF
 ========  =========  =========  ================

@@ -187,7 +187,7 @@ operating point, schematic figures in parentheses:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cap.cb_pf, C on bp | 12.59 (11.80) | 13.97 | 11.27 |
+| cap.cb_pf, C on bp | 12.59 (11.80) | 13.98 | 11.28 |
 | cap.cout_ff, C on outp | 455 (200) | 458 | 452 |
 
 The out node carries 2.3 times its schematic load, above the 165 fF that the
