@@ -616,14 +616,14 @@ adds its own wire-load estimates on b and out.
 ============  =========  =========
 Figure        schematic  extracted
 ============  =========  =========
-f0_code0      0.485 MHz  0.445 MHz
-f0_code7      2.089 MHz  1.904 MHz
-f0_near       0.958 MHz  1.089 MHz (code 3)
-flat_db       0.235 dB   0.560 dB
-noise_nv      75.5       69.7
+f0_code0      0.485 MHz  0.446 MHz
+f0_code7      2.089 MHz  1.907 MHz
+f0_near       0.958 MHz  1.090 MHz (code 3)
+flat_db       0.235 dB   0.542 dB
+noise_nv      75.5       69.9
 ============  =========  =========
 
 f0 falls by the 6.7 % that b gained, and f0_code7 misses its 2 MHz. The
-flatness is lost at 10 MHz (gain_10mhz_db -0.56 dB), where the out node's
-extra 0.27 pF sets a lower out pole. Both need the design, not the drawing:
+flatness is lost at 10 MHz (gain_10mhz_db -0.54 dB), where the out node's
+extra 0.26 pF sets a lower out pole. Both need the design, not the drawing:
 about 6.5 % less MIM on b, and less load on out.
