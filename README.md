@@ -160,9 +160,8 @@ and `layout/apf_core.py` places and wires them with straight metal:
   Each group's units sit symmetrically about the row's centre (weight 4 at
   the ends, then weight 2, the two always-on units, and the unit of weight 1
   on the centre line), and the right half is mirrored, so each group's input
-  pairs share a centroid. Every port
-  of a unit climbs on second metal to a channel of third-metal buses above
-  the row.
+  pairs share a centroid. Every port of a unit climbs on second metal to a
+  channel of third-metal buses above the row.
 - The triode units of R3 and R4 alternate in one row under OTA1, with the
   four columns of Rrep in its middle and the six gate inverters at its end.
 - C is a mirrored pair of 3 x 3 arrays of 25.17 um MIM units, under the
