@@ -250,6 +250,41 @@ over the project's history so that three attempts can be counted.
   14.7 / 17.2 / 15.9 us, met; the unit's larger current settles the loops
   faster.
 
+Loss at 10 MHz and a lag in the b path
+--------------------------------------
+
+On the schematic at ff_hot the gain at code 2 falls from +0.27 dB at
+100 kHz to -0.49 dB at 10 MHz. The out pole (38 MHz at code 2, review bench
+poles) accounts for about 0.3 dB of the loss, and the slice mirrors, whose
+lag turns the b term against the direct term, for the rest. On the extracted
+core the out node carries about twice its schematic load and the loss at
+10 MHz reaches 0.84 dB at ff_hot (first extracted run, see "Extracted load
+on b and out").
+
+A lead in the b path makes it worse, and a lag there cancels it: a resistor
+in series with each C (a zero near 140 MHz at 100 Ohm) took the 10 MHz gain at
+ff_hot to -0.59, -0.70 and -0.91 dB at 100, 200 and 400 Ohm. A capacitor Cd
+between the two mirror diode nodes of every unit of OTA1 and of OTA2's two b
+slices, with the direct slice left as it is, gives the lag without noise:
+
+==========  ======================  ======================
+Cd          flat_db, tt (10 MHz)    flat_db, ff_hot (10 MHz)
+==========  ======================  ======================
+none        0.206 (-0.234 dB)       0.454 (-0.487 dB)
+5 fF        0.229 (-0.011 dB)       0.270 (-0.276 dB)
+7 fF        0.310 (+0.070 dB)       0.269 (-0.198 dB)
+10 fF                               0.267 (-0.091 dB)
+==========  ======================  ======================
+
+These are copies of the ac deck at code 2 (flatness taken from the 40 points
+a decade of that run, so the first row reads a little below the bench's
+0.234 and 0.486 dB), with Cd added to the cells of the copy; the same Cd in
+every unit, the direct slice included, gained only 0.09 dB at ff_hot. The lag
+moves with the mirror pole, so one Cd over-compensates at tt by about what it
+leaves at ff_hot; near 5 fF both corners sit under 0.3 dB on the schematic.
+Cd is not in the cells: it changes 27 of the 36 units of the drawn core, and
+the value must be chosen on the extracted out load.
+
 Servo, CM loops and replica sources: tried, not in the cells
 ============================================================
 
