@@ -6,7 +6,12 @@ requirement and the plan. They worked concrete cases through it and reported
 faults they could show. A first reading gave findings 1 to 10, a second reading
 of the rebuilt plan 11 to 15, and a later reading cases L1 to L3. A third
 reading after the first whole circuit was simulated gave M1 to M6 from
-measurements and R1 to R5 from a reading of the revised plan. Each row gives
+measurements and R1 to R5 from a reading of the revised plan. A fourth
+reading, of the changed architecture (the core's boundary, the new CM loops,
+the replica's split sources, the servo and its power-up aids), by a reader who
+had only the requirement, the plan and a description of the change, gave A1
+to A10; their sizes are the reader's estimates until a run stands beside
+them. Each row gives
 the failing case, its severity, the fix or the reason for none, and the run that
 covers it. "Covered at tt" means the run exists and was made at tt only; the
 corner part belongs to the corner and mismatch step and stands in
@@ -220,3 +225,75 @@ under mismatch, low costs margin only.
      - gm Rs 2.6 or more at ff_hot; noise met at every corner with 1.2 nV of
        margin at ff_hot
      - ac.noise_nv at every corner in CI; ``make crossings``
+   * - A1
+     - The out CM loop is a plain integrator on a CM node whose pole is
+       lowest at code 0; a crossover fast enough for 20 us may leave too
+       little margin there
+     - high
+     - A series Rc on the out loop's capacitor, as on b and rep, if the stab
+       bench shows the margin short at code 0
+     - stab.cmfb_pm_deg at codes 0 and 7 and tran.settle_us at every corner
+       in CI
+   * - A2
+     - The replica's trim sources (0.6/9.6), its 6 x 6 mirrors and the servo
+       inputs together may exceed the 0.5 % comparison budget, so that part
+       of the 30 samples miss 0.8 dB
+     - medium
+     - Larger, degenerated replica sinks and sources with a smaller trim
+       share
+     - flatness_mismatch in CI; ``make review`` mismatch run. Open
+   * - A3
+     - Reference branches added by the change (fixed-sink copies, vref, the
+       replica's fixed-part bias) may take the supply at code 7 over 300 uA
+     - high
+     - Switch vref off after its hold; share and scale the reference
+       branches
+     - tran.idd_ua at tt in CI
+   * - A4
+     - At power-up the holds move the charge of the servo and sense gates
+       into vcm, which the I/Q twin shares; estimated 65 to 95 uA a copy
+       against the pin's 1 uA budget
+     - medium
+     - Wells of the sense and servo pairs on their own sources, or holds to
+       a local copy of vcm behind a poly resistor
+     - Not run: a power-up of two apf_top sharing vcm through a source
+       impedance. Open
+   * - A5
+     - The RC timers spread with res, cap, temperature and ramp time; at an
+       early corner holdb may fall before VC has reached vref, and a slow
+       supply ramp is not covered
+     - medium
+     - Start the holds from a supply-valid detector or from apf_ctrl's rst_n
+     - ``make crossings`` (settle_us at each crossing); ramps of 5 to 100 us
+       not run. Open
+   * - A6
+     - A code change in operation draws the switched groups' gate charge
+       from VC through the gate inverters; an estimated 0.2 to 0.4 V dip
+       cuts the triodes off for about 1 us
+     - medium
+     - A buffer on VC for the triode gates, inside the servo loop
+     - Not run: tran with code steps at tt and ss_cold. Open
+   * - A7
+     - The b loop on the R3 mid-point adds a pole of R_M/2 and the mid-point
+       capacitance, lowest at code 0
+     - medium
+     - Keep the mid-point sense with its pole in the loop budget
+     - stab.cmfb_pm_deg of the b loop at codes 0 and 7 in CI; ac.f0_code0_mhz
+   * - A8
+     - The replica's output conductance differs from two slices' worth, so
+       \|H(0)\| and \|H(inf)\| move apart at ff_hot
+     - low
+     - Give the replica's sinks and sources the unit's output conductance
+       per unit of current
+     - ac gain_lf_db and gain_10mhz_db at ff_hot in CI
+   * - A9
+     - The CM loops, the servo and their routes stay on the schematic and out
+       of the reported area
+     - low
+     - Draw the loops in the core, or extract the top level
+     - Open: the drawn core holds the two sections, the replica and C only
+   * - A10
+     - The tap ratio leans towards ff_hot where the plan takes c at tt
+     - low
+     - Recorded in the servo cell's comment with the low-band gains it gives
+     - ac.gain_lf_db at every corner in CI
