@@ -23,29 +23,40 @@ Rc2 c2s code2 1k
 
 * BLOCKS, joined as in apf_top and apf_core, with a probe in each loop
 .include ../cells/apf_replica.spice
+.include ../cells/apf_servo.spice
+.include ../cells/apf_cmfb.spice
 XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
-XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail iref apf_servo
+XVI vdd 0 vcm fb_b g vtail apf_servo_vi
+XSTR vdd 0 vcm g fb_a s2p s2n dvp dvn apf_servo_string
+XAMP vdd 0 vcm repp repn s2p s2n vc_a vtail hold holdb holdbn vref apf_servo_amp
+XSTART vdd 0 vcm vtail hold holdb holdbn vref apf_servo_start
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
 XCP bp 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
 XCN bn 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
-XCMB vdd 0 bp bn vcm cmb_a vtail iref apf_cmfb
+XCMB vdd 0 m3 vcm cmb_a vtail hold apf_cmfb_b
 XOTA2 vdd 0 inp inn bp bn outp outn cmo_b vtail enb0 enb1 enb2 apf_ota3
 XR4 outp outn m4 vc 0 enb0 enb1 enb2 apf_trires
-XCMO vdd 0 m4 vcm cmo_a vtail iref apf_cmfb_slow
+XCMO vdd 0 m4 vcm cmo_a vtail hold apf_cmfb_out
 XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRP repp mr vc 0 apf_replica_trihalf
 XRN repn mr vc 0 apf_replica_trihalf
-XCMR vdd 0 repp repn vcm cmr_a vtail iref apf_cmfb wtail=0.42 ltail=14 lrc=219 wmc=0.84 lmc=8
+XCMR vdd 0 repp repn vcm vcm cmr_a vtail hold apf_cmfb_rep
 
 * PROBES: a is the driving block's output, b the input it feeds.
+* Each CM probe sits between the cmc diode and the source gates it drives.
+* Every path from a loop's sense gates back to its output node runs through
+* that net, and no loop capacitor returns to a shared bias net, so the cut
+* opens the whole loop and nothing else.
 * The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current
 * injection. A loop with two integrators starts near -180 deg, which cph can
 * report as +180, so a start above +90 deg is taken one turn lower, and the
 * margin is given in (-180, 180] deg.
 Vps vc vc_a dc 0 ac 0
 Ips 0 vc_a dc 0 ac 0
+Vpv fb_b fb_a dc 0 ac 0
+Ipv 0 fb_a dc 0 ac 0
 Vpb cmb_b cmb_a dc 0 ac 0
 Ipb 0 cmb_a dc 0 ac 0
 Vpo cmo_b cmo_a dc 0 ac 0
@@ -114,6 +125,39 @@ foreach k 0 1 2 3 4 5 6 7
   alter ips acmag=0
   destroy all
 end
+
+* V-TO-I LOOP OF THE STRING
+* It sees no code, so one run stands for all; its margin is one more servo
+* line.
+alterparam code=2
+reset
+alter vpv acmag=1
+ac dec 20 10 1g
+let tv = -v(fb_a)/v(fb_b)
+set first = $curplot
+alter vpv acmag=0
+alter ipv acmag=1
+ac dec 20 10 1g
+let ti = -(i(vpv)+1)/i(vpv)
+let tvv = {$first}.tv
+let loop = (tvv*ti-1)/(tvv+ti+2)
+let loopdb = db(loop)
+let loopdeg = 180/pi*cph(loop)
+let startdeg = loopdeg[0]
+if startdeg > 90
+  let loopdeg = loopdeg - 360
+end
+meas ac unity when loopdb=0
+meas ac phase find loopdeg at=unity
+let pm = 180+phase
+if pm > 180
+  let pm = pm - 360
+end
+let dcgain = loopdb[0]
+echo "* V-to-I loop: unity at $&unity Hz, dc gain $&dcgain dB"
+echo "servo_pm_deg = $&pm"
+alter ipv acmag=0
+destroy all
 
 * CM LOOPS AT CODES 0 AND 7
 foreach k 0 7

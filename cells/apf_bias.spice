@@ -6,7 +6,7 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 .ends
 
 .subckt apf_bias vdd vss iref code0 code1 code2 vtail enb0 enb1 enb2
-* iref diode, 10 uA at 2.5 uA/um; its gate is vbn at the top level
+* iref diode, 10 uA at 2.5 uA/um
 XNR iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * unit-tail reference through the same switch as every unit tail: 2.9 uA at
 * tt, below 3.25 uA by W because its drain sits lower than the iref diode's

@@ -54,7 +54,7 @@ CLn outn 0 50f
 
 * STRING CURRENT STEP
 * Extra current through the string alone, from s2p to s2n, moves dv and the
-* 2dv taps together. It exists only in this deck.
+* taps together and leaves the V-to-I as it is. It exists only in this deck.
 Idv xdut.xservo.s2n xdut.xservo.s2p dc 0
 
 .control
@@ -86,9 +86,13 @@ foreach step 0 1 2 3 4 5
   let dv_mv = 1e3*dv
   let chord = (v(xdut.repp)-v(xdut.repn))/dv
   let vc = v(xdut.vc)
+  let comp = 100*((v(xdut.repp)-v(xdut.repn))/(v(xdut.xservo.s2p)-v(xdut.xservo.s2n))-1)
+  let cm_rep = 1e3*((v(xdut.repp)+v(xdut.repn))/2-v(vcm))
   echo "dv_mv_step$step = $&dv_mv"
   echo "chord_step$step = $&chord"
   echo "vc_v_step$step = $&vc"
+  echo "comp_err_pct_step$step = $&comp"
+  echo "cm_rep_mv_step$step = $&cm_rep"
   ac lin 1 100k 100k
   let gain = abs((v(outp)-v(outn))/(v(sp)-v(sn)))
   let gain_db = db(gain)

@@ -66,13 +66,13 @@ echo "dv_mv = $&dv_mv"
 echo "comp_err_pct = $&comp_err_pct"
 echo "vc_v = $&vc_v"
 
-* CM LOOPS: offsets and integrator nodes
+* CM LOOPS: offsets and integrator nodes against their mirror nodes
 let cm_b_mv = 1e3*((v(xdut.bp)+v(xdut.bn))/2-vcm)
 let cm_out_mv = 1e3*((v(outp)+v(outn))/2-vcm)
 let cm_rep_mv = 1e3*((v(xdut.repp)+v(xdut.repn))/2-vcm)
-let x_b_mv = 1e3*v(xdut.xcmb.cx)
-let x_out_mv = 1e3*v(xdut.xcmo.cx)
-let x_rep_mv = 1e3*v(xdut.xcmr.cx)
+let x_b_mv = 1e3*(v(xdut.xcmb.x)-v(xdut.xcmb.x.y))
+let x_out_mv = 1e3*(v(xdut.xcmo.x)-v(xdut.xcmo.x.y))
+let x_rep_mv = 1e3*(v(xdut.xcmr.x)-v(xdut.xcmr.x.y))
 echo "cm_b_mv = $&cm_b_mv"
 echo "cm_out_mv = $&cm_out_mv"
 echo "cm_rep_mv = $&cm_rep_mv"

@@ -152,8 +152,8 @@ def start_table(start: Figures) -> str:
 
 MISMATCH = [("Comparison error (%)", "comp_err_pct", 3), ("dv (mV)", "dv_mv", 2),
             ("VC (V)", "vc_v", 4), ("b CM (mV)", "cm_b_mv", 2), ("out CM (mV)", "cm_out_mv", 2),
-            ("rep CM (mV)", "cm_rep_mv", 2), ("b integrator (mV)", "x_b_mv", 1),
-            ("out integrator (mV)", "x_out_mv", 1), ("rep integrator (mV)", "x_rep_mv", 1),
+            ("rep CM (mV)", "cm_rep_mv", 2), ("b x - y (mV)", "x_b_mv", 1),
+            ("out x - y (mV)", "x_out_mv", 1), ("rep x - y (mV)", "x_rep_mv", 1),
             ("b offset (mV)", "off_b_mv", 2), ("out offset (mV)", "off_out_mv", 2),
             ("Gain at 100 kHz (%)", "gain_100k_err_pct", 2),
             ("Gain at 10 MHz (%)", "gain_10m_err_pct", 2)]
