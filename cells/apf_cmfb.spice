@@ -31,7 +31,7 @@ XR s vss vss sky130_fd_pr__res_high_po w=0.35 l={lrs}
 * With the mirror output it forms an integrator of 2 Cx with no mirror
 * doublet, and at power-up x rises with y instead of charging Cx from 0 V.
 * x is a port only so that a wrapper can hang a capacitor on it.
-.subckt apf_cmfb vdd vss sensep sensen refp refn cmc vtail x hold wt=0.55 lt=4 wm=1.2 lrs=750 wz=1.05 lz=4 lrz=250 lrc=600 wcx=70 wfix=1.45 wmc=0.42 lmc=4
+.subckt apf_cmfb vdd vss sensep sensen refp refn cmc vtail x wt=0.55 lt=4 wm=1.2 lrs=750 wz=1.05 lz=4 lrz=250 lrc=600 wcx=70 wfix=1.45 wmc=0.42 lmc=4
 
 * sense tail from vtail at the unit tail's density
 XST st vss vdd vdd sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
@@ -57,9 +57,6 @@ XCX cz y sky130_fd_pr__cap_mim_m3_1 w={wcx} l={wcx}
 * 0 V at power-up, at It/2.
 XZ cmc x vss apf_cmfb_leg w={wz} l={lz} lrs={lrz}
 
-* power-up hold: x starts from the trim centre
-XHX x hold y vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * fixed part: 0.4 uA tail copy into an NMOS mirror
 XFS fs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XFT fd vtail fs vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -76,7 +73,7 @@ XMC cmc cmc sc vdd sky130_fd_pr__pfet_01v8_lvt w={wmc} l={lmc} ad={0.29*wmc} as=
 * 3000 um2 of sense gate loads no signal node. 11 pF a side makes b the
 * slow integrator, and Rc puts the PI zero near 25 kHz.
 .subckt apf_cmfb_b vdd vss sense vcm cmc vtail hold
-X vdd vss sense sense vcm vcm cmc vtail x hold apf_cmfb lrc=500 wcx=70
+X vdd vss sense sense vcm vcm cmc vtail x apf_cmfb lrc=500 wcx=70
 * The sense gates couple m3 to vdd during the supply ramp while the triodes
 * are still off. m3 is tied to vcm until hold falls, which also precharges b
 * through R3.
@@ -99,7 +96,7 @@ XHM sense hold vcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * undone by the mirror, and to vdd the ramp throws x and the output CM high.
 .subckt apf_cmfb_out vdd vss sense vcm cmc vtail hold
 XHM sense hold vcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X vdd vss sense sense vcm vcm cmc vtail x hold apf_cmfb wt=0.42 lt=12 wm=2.4 lrs=2250 wz=7.2 lrz=250 lrc=300 wcx=70 wfix=1.7
+X vdd vss sense sense vcm vcm cmc vtail x apf_cmfb wt=0.42 lt=12 wm=2.4 lrs=2250 wz=7.2 lrz=250 lrc=300 wcx=55 wfix=1.7
 
 * CZ and its return, 0.36 uA
 XQS qs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -116,10 +113,10 @@ XCZ x q sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * stays at vcm because that offset partly cancels the spread of the chord
 * compression over the corners, and the string ratio is centred on it.
 * The servo's input gates put about 40 pF on each rep node, so the loop
-* crosses far lower than the b loop. Rc of 2 MOhm with a 3.2 pF Cx puts the
-* zero near 25 kHz and the crossover near 200 kHz (67 deg at tt); with the
+* crosses far lower than the b loop. Rc of 2 MOhm with a 1.8 pF Cx puts the
+* zero near 45 kHz and the crossover near 200 kHz (62 deg at tt); with the
 * 220 kOhm and 16 pF of the block bench it crossed at 40 kHz with 40 deg and
 * rang for 30 us after power-up.
-.subckt apf_cmfb_rep vdd vss sensep sensen refp refn cmc vtail hold
-X vdd vss sensep sensen refp refn cmc vtail x hold apf_cmfb lrc=2000 wcx=40 wmc=0.84 lmc=8
+.subckt apf_cmfb_rep vdd vss sensep sensen refp refn cmc vtail
+X vdd vss sensep sensen refp refn cmc vtail x apf_cmfb lrc=2000 wcx=30 wmc=0.84 lmc=8
 .ends

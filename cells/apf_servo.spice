@@ -56,17 +56,19 @@ XRR20 r19 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 * Every resistor is the same 0.69 um unit as Rref, so the poly width bias
 * and the heads cancel in dv (40 mV). The taps sit 2(1 - c) dv apart, c the
 * replica's chord compression at dv at tt, set by the length of Rb as a
-* fixed ratio: Rb 0.7 % longer than Ra centres e at 40 mV between ss_cold
-* and ff_hot with the rep CM 12 mV above vcm. 138 um2 of Ra and of Rb hold
-* the ratio to 0.12 %.
-XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.69 l=53.2
-XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.69 l=53.2
+* fixed ratio. The replica is about 3 % stronger against the unit at ff_hot
+* than at tt, so Rb (54.6 um against 50) leans towards ff_hot: the low band
+* sits at +0.30 dB at tt and -0.08 dB at ff_hot, where the 10 MHz droop
+* and the noise have the least room. 138 um2 of Ra and of Rb hold the ratio
+* to 0.12 %.
+XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.69 l=54.6
+XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.69 l=54.6
 XRA1 dvp sa1 vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA2 sa1 vcm vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA3 vcm sa2 vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA4 sa2 dvn vss sky130_fd_pr__res_high_po w=0.69 l=50
-XRB3 dvn sb2 vss sky130_fd_pr__res_high_po w=0.69 l=53.2
-XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.69 l=53.2
+XRB3 dvn sb2 vss sky130_fd_pr__res_high_po w=0.69 l=54.6
+XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.69 l=54.6
 .ends
 
 * COMPARISON AMPLIFIER
@@ -140,12 +142,13 @@ XIBN holdb pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42
 XICP holdbn holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XICN holdbn holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* vref, a unit tail's current into an nfet_01v8_lvt diode on vcm: vcm plus
-* a threshold plus an overdrive, near the settled VC (1.50 V against 1.44 V
-* at tt). The branch is on only while holdb is high.
+* vref, a unit tail's current into a diode of the triode unit's geometry on
+* vcm: vcm plus a threshold plus an overdrive, within 40 mV of the settled VC
+* at the three corners. The branch is on only while holdb is high, and it
+* draws its 3.5 uA from vcm meanwhile.
 XRS rs holdbn vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.38 ps=10.38
 XRT vref vtail rs vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.42 as=1.42 pd=10.38 ps=10.38
-XRD vref vref vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRD vref vref vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
 .subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail holda

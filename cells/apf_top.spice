@@ -11,6 +11,6 @@ XCORE vdd vss inp inn outp outn bp bn m3 m4 cmb cmo cmr repp repn dvp dvn vc vta
 * CM loops: b on the R3 mid-point, out on the R4 mid-point, rep on the replica
 XCMB vdd vss m3 vcm cmb vtail hold apf_cmfb_b
 XCMO vdd vss m4 vcm cmo vtail hold apf_cmfb_out
-XCMR vdd vss repp repn vcm vcm cmr vtail hold apf_cmfb_rep
+XCMR vdd vss repp repn vcm vcm cmr vtail apf_cmfb_rep
 XSERVO vdd vss vcm repp repn dvp dvn vc vtail hold apf_servo
 .ends

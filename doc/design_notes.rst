@@ -250,35 +250,16 @@ over the project's history so that three attempts can be counted.
   14.7 / 17.2 / 15.9 us, met; the unit's larger current settles the loops
   faster.
 
-Servo, CM loops and replica sources: tried, not in the cells
-============================================================
+Servo, CM loops and replica sources
+===================================
 
 A new servo, new CM loops and a split of the replica's output sources were
-built on block benches and then run together on the whole circuit with the
-unit above. Each met its own targets (comparison error 0.44 % sigma, CM
-offsets near 0.6 mV sigma, trim covering sf and fs, every CM loop 64 deg or
-more at the three corners, replica offset 0.9 mV sigma against 1.52), but the
-whole circuit then took 32 to 35 us to settle from power-up at tt, ss_cold and
-ff_hot (tran bench), and at tt its tone was still 9.8 dB low at 35 us, which
-breaks the function rows that are met. The servo's 4000 um2 input gates couple
-rep up to 1.8 V during the supply ramp, the servo is cut off while rep is high,
-VC stays near 0.5 V, the triodes stay off and the b and out loops, which sense
-the triode mid-points, lose their input until VC rises at 10 to 14 us. The
-servo's other two inputs kick the string taps up the same way (1.33 V at 1 us),
-and while VC is low the replica's output swings about 1 V, so the rep loop's
-weak-inversion sense reads the lower side and holds rep near 0.86 V. Power-on
-holds from an RC timer (0.8 MOhm into 5 pF) that tie rep and the taps to vcm,
-pull VC to vdd and clamp the servo's first stage for about 4 us, and
-precharge the R3 mid-point for 2 us, brought settling to 24.1 to 26.7 us at tt,
-31.8 to 32 us at ss_cold, 32 to 35 us at ff_hot and 26 to 30 us at sf and fs.
-VC then comes down from vdd at about 35 mV/us, which sets the time at tt and
-ff_hot. The holds left flat_db unchanged (within 0.001 dB at tt and ff_hot).
-The rep loop of that circuit also had only 48.4 deg at tt and 44.0 deg at
-ff_hot once the replica's trim carried half the source current. The cells therefore keep the first servo and CM loops,
-with the unit above, until power-up is solved. Those cells and their block
-benches are not in the current tree; they stand in the project's history
-(commit 924f169), and the sizes are given here so that the next attempt starts
-from them.
+built on block benches. Each met its own targets (comparison error 0.44 %
+sigma, CM offsets near 0.6 mV sigma, trim covering sf and fs, every CM loop
+64 deg or more at the three corners on the block benches, replica offset
+0.9 mV sigma against 1.52). They are in the cells now, with the power-up holds
+of "Third round" below. The entries of this section record how each block was
+sized.
 
 Servo target scaled by a tail ratio
 -----------------------------------
@@ -476,3 +457,186 @@ trim device to 0.26 uA while the replica needs about 0.4 uA. The fixed part trac
 at fs, so the missing range is that of the loop itself, and a lower fixed
 current in the loop (XMF) would give the trim both more range and a smaller
 share of the offset.
+
+Third round: the new loops in the cells
+=======================================
+
+apf_core now holds OTA1, OTA2, R3, R4, C and the replica, and apf_top places
+the servo and the three CM loops beside it (apf_cmfb_b on the R3 mid-point
+m3, apf_cmfb_out on m4, apf_cmfb_rep on repp and repn). The figures below are
+schematic runs of ``signoff sim`` on these cells unless an entry names a
+power-up deck. That deck is a copy of the tran bench's power-up at code 2
+without the tone, with the loops' internal nodes saved. It was run on trial
+copies of the cells outside the tree and is not kept, and its settling times
+use the bands of the tran bench.
+
+Mismatch with the new loops
+---------------------------
+
+The 30-sample ac run at tt on the cells as first brought in (commit ae2b8b4
+before its power-up holds, ``signoff sim signoff/apf.toml ac --corner tt``)
+gave flat_db from 0.14 to 1.43 dB, 5 of 30 above 0.8 dB (samples 11, 15, 22,
+27 and 28), against 16 of 30 and 27.95 dB with the first servo. The mismatch
+review deck on the same 30 seeds gave:
+
+=============================  ============
+Figure                         Sigma
+=============================  ============
+Comparison error               0.66 %
+b, out and rep CM offsets      0.41, 0.55, 0.67 mV
+Gain error at 100 kHz          5.95 %
+Gain error at 10 MHz           2.01 %
+=============================  ============
+
+The gain errors at 100 kHz and at 10 MHz move together (correlation 0.93),
+while the comparison error and the CM offsets correlate with the 100 kHz
+error by 0.25 or less. The samples therefore carry a common error of e, which
+is the replica's offset over dv (0.9 mV sigma, 2.3 % of e) and its gm against
+the unit, not the servo or the CM loops. Sample 15, the worst, has a
+comparison error of 0.23 %, CM offsets below 1.7 mV and gain errors of
+-15.2 % at 100 kHz and -7.3 % at 10 MHz. The next lever for this row is the
+replica's offset, which sits in its pair arrays and mirrors.
+
+Power-up with the new servo
+---------------------------
+
+Brought in as they were, the new servo and CM loops took 32 to 35 us to settle
+at tt (tran bench, tone 9.8 dB low at 35 us). The power-up deck showed the
+sequence below.
+
+- The servo's 4000 um2 input gates and the CM loops' 1500 um2 sense gates sit
+  over wells at vdd. During the 1 us ramp they carry rep to 1.79 V, the taps
+  to 1.26 V and m4 to 1.65 V.
+- With rep far above the taps, each pair steers its tail to its tap side, so
+  o1 and o2 take one tail each and the servo has no output. VC sits near
+  0.5 V, the triodes stay off and m3 and m4 float.
+- The V-to-I mirror gate g starts at vdd because its capacitor returns to vdd,
+  so the string, and with it dv and the taps, only comes up after about
+  5 us.
+- The rep loop crossed at 40 kHz with 40 deg of margin (stab bench at tt),
+  because the servo gates put about 40 pF on each rep node. VC, which follows
+  the rep CM at about 1.5 mV/mV, rang with a period of 30 us.
+
+The fix holds the loops' inputs during the ramp and starts VC near its
+operating point, so that every loop releases into a state that it can settle
+from in the linear range. Two poly RC timers in apf_servo_start give two
+phases:
+
+- Until holda falls (about 2 us), repp, repn, both string taps, m3 and m4
+  are tied to vcm by nfet_01v8 switches (2/1). This absorbs the gate coupling
+  and precharges b and out through the conducting triodes.
+- Until holdb falls (about 5.5 us), VC is driven from vref and o1 is tied to
+  o2. vref is a unit tail's current into a diode of the triode unit's
+  geometry on vcm, so it follows the triode threshold. Meanwhile the string,
+  the replica and the rep loop settle with VC near its final value.
+- Cg of the V-to-I returns to vss, so g starts at 0 V and the string comes up
+  within the ramp.
+- The rep loop's Rc goes from 220 kOhm to 2 MOhm and its Cx from 16 to 1.8 pF
+  (crossover near 200 kHz, 61 to 62 deg).
+
+After release every switch has its gate at the rail with Vgs = 0 or below
+(regular threshold, L = 1 um), and the vref branch is off. vcm sources the
+precharge currents and the 3.5 uA of the vref diode during the two phases
+only.
+
+Attempts, power-up deck at code 2 unless a run is named (settling of VC, b
+CM, out CM and rep CM, worst of the four):
+
+====  ===========================================================  ==========================
+#     Change                                                       Settling (us)
+====  ===========================================================  ==========================
+0     Cells as brought in (tran bench, all codes)                  32 to 35 at tt
+1     Inputs, m3, m4 to vcm and VC to 1.4 V, one timer             over 35 at tt, VC fell to
+                                                                   0.8 V at release (o1 at
+                                                                   1.19 V)
+2     o1 tied to o2 during the hold                                over 35 at tt, 30 us ringing
+                                                                   of VC and the rep CM
+3     Rep loop Rc and Cx (stab bench, below)                       19.6 at tt
+4     Two phases                                                   17.7 at tt, string up at 5 us
+5     Cg of the V-to-I to vss, phase A 1.3 us                      17.1 at tt
+6     As 5 without the m3 and m4 holds                             22.6 at tt (b)
+7     Phase A 2 us                                                 16.9 at tt
+8     vref from a diode, 0.7 uA into 0.42/5                        18.6 at tt, VC rose with the
+                                                                   diode current
+9     vref, 3.5 uA into 0.84/4 (commit ae2b8b4, tran bench)        18.4 / 32.1 / 19.6
+10    x of each loop tied to its mirror node during phase A        no change, not kept
+11    out loop tail four times larger during phase B               out railed, not kept
+12    out Cx 70 to 40 um                                           22.3 at ss_cold (out), out
+                                                                   loop 47 deg at ff_hot
+13    rep Cx 40 to 30 um, out Cx 55 um, vref diode 0.84/3 (cells,  18.4 / 28.1 / 18.8
+      tran bench)
+====  ===========================================================  ==========================
+
+The tran figures are tt / ss_cold / ff_hot, worst of the three records (code
+near, codes 0 and 7). Code 0 is the slowest at every corner.
+
+The rep loop behind 40 pF
+-------------------------
+
+The rep loop's sense pair and PI controller were sized on a block bench whose
+rep node did not carry the servo's gates. In the whole circuit the loop
+crossed at 40 kHz, just below its PI zero, and had 39.6 deg at tt (stab
+bench). Raising Rc raises the proportional gain above the zero, and a smaller
+Cx keeps the zero high enough for the tail after power-up to be short (stab
+bench at tt, code 0):
+
+=========  ========  ==================  ============
+Rc (kOhm)  Cx (pF)   Crossover (kHz)     Margin (deg)
+=========  ========  ==================  ============
+220        16        40                  39.6
+660        5.4       84                  54.7
+880        4.1       104                 58.1
+660        16        77                  71.9
+1000       9.8       110                 72.2
+2000       3.2       208                 67.0
+2000       1.8       207                 62.2
+=========  ========  ==================  ============
+
+At ss_cold the rep loop's integral state has to travel about 110 mV (x sits
+that far above its mirror node there), and with 3.2 pF it crept for 25 us,
+VC following it by 11 mV. With 1.8 pF the ss_cold VC settles in 17 us on the
+power-up deck.
+
+The b loop's Cx was tried at 55 um instead of 70 um for the same reason, but
+its margin at code 0 fell to 54.4 deg at ff_hot, so it stays at 70 um.
+
+Power-up at ss_cold: what is left
+---------------------------------
+
+The b and out loops need their integrator x far from the trim centre at the
+corners. x minus the mirror node y, settled:
+
+=======  =======  =======  =======
+Loop     tt       ss_cold  ff_hot
+=======  =======  =======  =======
+b        +5 mV    +53 mV   +27 mV
+out      +6 mV    +49 mV   -36 mV
+rep      +55 mV   +116 mV  +39 mV
+=======  =======  =======  =======
+
+At ss_cold the out integrator slews at about 2.4 mV/us (its 0.1 uA sense tail
+into twice Cx), so out falls to 0.21 V after phase A and takes about 20 us to
+come back. The b loop's PI zero (about 30 kHz) leaves a tail of similar
+length. Settling is 24.8 to 28.1 us at ss_cold (tran bench), against 12.6 to
+18.4 us at tt and 15.9 to 18.8 us at ff_hot. Neither a clamp of x to y nor
+a larger tail during start-up helps, because the trim centre itself moves
+with the tail current. The lever left is a fixed part of each loop's source
+current that follows the OTA sources' need over process and temperature, so
+that x sits near y at every corner.
+
+Noise at ff_hot follows the servo's target
+------------------------------------------
+
+The new servo's string has a fixed dv (a poly ratio times vcm), where the
+first string's dv followed the poly sheet and fell at res low. The replica is
+about 3 % stronger against the unit at ff_hot than at tt, so with a fixed
+target the low band at ff_hot fell from +0.27 dB (first servo) to -0.38 dB,
+and ac.noise_nv, referred through a gain of 0.969 at 1 MHz, rose from 88.8 to
+91.8 nV/rtHz at ff_hot (ac bench). The review noise table at ff_hot puts all
+of it in the main path (pairs 28 %, NMOS diodes 19 %, mirror outputs 23 %,
+sources 11 %, R3 13 %, R4 6 %, CM loops and servo 0). Rb went from 53.2 to
+54.6 um, which gives +0.30 dB at 100 kHz at tt and -0.08 dB at ff_hot, and
+90.9 nV/rtHz at ff_hot. A target high enough for 90 nV/rtHz at ff_hot would
+put the low band near +0.6 dB at tt, so the noise row is missed at ff_hot
+with these cells. The lever is the replica's tracking of the unit over the
+corners.

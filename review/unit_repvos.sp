@@ -15,7 +15,7 @@ XBIAS vdd 0 iref 0 0 0 vtail enb0 enb1 enb2 apf_bias
 Vdp dvp vcm dc 0 ac 0.5
 Vdn dvn vcm dc 0 ac -0.5
 XREP vdd 0 dvp dvn repp repn cmr vc vtail apf_replica
-XCMR vdd 0 repp repn vcm vcm cmr vtail 0 apf_cmfb_rep
+XCMR vdd 0 repp repn vcm vcm cmr vtail apf_cmfb_rep
 Cwrp repp 0 20f
 Cwrn repn 0 20f
 
