@@ -216,7 +216,9 @@ over the project's history so that three attempts can be counted.
   76.2 / 61.4 / 88.7. Attempt 3, in the cells: 75.6 / 61.0 / 88.8, met at every
   corner (sign-off run). The pairs now carry 28 to 31 % of the output noise
   power and the mirrors with their Rs about 38 to 42 % (review bench
-  noisetable).
+  noisetable). With the new servo in the cells: 76.2 / 62.1 / 91.8, and with
+  Rb at 54.6 um 75.5 / 61.6 / 90.9 (ac bench), missed at ff_hot by a gain of
+  0.97 at 1 MHz there (see "Noise at ff_hot follows the servo's target").
 - THD (limit 1 %). First circuit: 0.98 / 1.65 / 0.67 %. HD3 split (review
   bench unit_hd3, 100 mVpp at 1 MHz): a pair unit gives 0.42 % at tt and 0.66 %
   at ss_cold, a triode unit 0.10 %, so the pairs carry the HD3 and the whole
@@ -228,7 +230,8 @@ over the project's history so that three attempts can be counted.
   out CM had settled earlier in the record. A CTAT part of the unit current
   was not tried: a Vgs over a poly resistor rises only about 30 % at -40 C,
   short of the roughly doubled current density the pairs would need there.
-  The row stays pending with 1.51 % as its best figure.
+  The row stays pending. With the new loops in the cells: 0.73 / 1.17 /
+  0.62 % (tran bench), the best figure at ss_cold so far.
 - Flatness over mismatch (limit 0.8 dB, 30 samples). Attempt 1, the first
   30-sample run: up to 16 dB, one sample inverted. Attempt 2, replica body of
   large devices and pair arrays: up to 11.2 dB, 24 samples above. Attempt 3,
@@ -239,16 +242,21 @@ over the project's history so that three attempts can be counted.
   to 27.95 dB, 16 above. Sample 7 has the out loop out of trim (its integrator
   at 0.1 mV, out CM +381 mV); the others carry the servo's comparison error
   (3.6 % sigma) and the replica's offset (``make review`` mismatch run,
-  doc/review_runs.rst). The row stays pending; the servo, out loop and replica
-  source split that address it are in the section below, and chopping stays
-  the redesign that the plan keeps for this case.
+  doc/review_runs.rst). Attempt 6, the new servo, CM loops and replica
+  source split in the cells: 0.14 to 1.43 dB, 5 above, the common error of e
+  from the replica's offset (see "Mismatch with the new loops"). The row stays
+  pending, and chopping stays the redesign that the plan keeps for this
+  case.
 - CM loop margin (limit 55 deg). First circuit: 54.8 deg, rep loop at ff_hot,
   code 0. In the cells: 54.9 deg at the same place, with the b and rep margins
-  not valid (see "The rising phase of the CM loops in the stab bench"). The new
-  CM loops, not in the cells, gave 64 deg or more at every corner and code.
+  not valid (see "The rising phase of the CM loops in the stab bench"). With
+  the new CM loops in the cells and the rep loop's Rc and Cx changed for the
+  servo's gates on rep: 62.2 / 61.5 / 61.0 deg worst (rep loop), met.
 - Settling (limit 20 us). First circuit: 23.2 us at ff_hot. In the cells:
   14.7 / 17.2 / 15.9 us, met; the unit's larger current settles the loops
-  faster.
+  faster. With the new servo and CM loops in the cells: 32 to 35 us at every
+  corner without aids, and 18.4 / 28.1 / 18.8 us with the power-up holds of
+  "Third round", missed at ss_cold.
 
 Servo, CM loops and replica sources
 ===================================
@@ -537,7 +545,9 @@ phases:
 After release every switch has its gate at the rail with Vgs = 0 or below
 (regular threshold, L = 1 um), and the vref branch is off. vcm sources the
 precharge currents and the 3.5 uA of the vref diode during the two phases
-only.
+only. An operating point at ff_hot (code 2) gives channel currents below
+1e-19 A in every hold switch on rep, the taps, m3, m4, o1 and VC, and 6 nA
+through the off vref branch into vcm, so the holds leave e as it is.
 
 Attempts, power-up deck at code 2 unless a run is named (settling of VC, b
 CM, out CM and rep CM, worst of the four):
@@ -604,7 +614,7 @@ Power-up at ss_cold: what is left
 ---------------------------------
 
 The b and out loops need their integrator x far from the trim centre at the
-corners. x minus the mirror node y, settled:
+corners. x minus the mirror node y, settled at code 2 (power-up deck):
 
 =======  =======  =======  =======
 Loop     tt       ss_cold  ff_hot
@@ -620,9 +630,14 @@ come back. The b loop's PI zero (about 30 kHz) leaves a tail of similar
 length. Settling is 24.8 to 28.1 us at ss_cold (tran bench), against 12.6 to
 18.4 us at tt and 15.9 to 18.8 us at ff_hot. Neither a clamp of x to y nor
 a larger tail during start-up helps, because the trim centre itself moves
-with the tail current. The lever left is a fixed part of each loop's source
-current that follows the OTA sources' need over process and temperature, so
-that x sits near y at every corner.
+with the tail current. For the out loop the cmc diode works at a Vds of one
+Vsg while OTA3's sources see vdd minus the 0.6 V of out, so the supply was a
+suspect. A cascode under the cmc copy (pfet_01v8_lvt 1/1, gate at vss), which
+puts the copy's drain at 0.75 to 0.87 V, left x - y at +4 / +43 / -39 mV (tt /
+ss_cold / ff_hot, power-up deck, code 0) and was not kept. The spread
+therefore comes from the fixed part's tracking of the OTA sources' need over
+process and temperature, and a fixed part that follows that need, so that x
+sits near y at every corner, is the lever left.
 
 Noise at ff_hot follows the servo's target
 ------------------------------------------

@@ -29,7 +29,7 @@ that `make gmid` builds from ngspice sweeps (`doc/gmid/`).
  |       |                  R3 || C                              R4      |
  |       +---------------------------------> -in                         |
  |  dv --> replica (2 units, arrays) --> Rrep --> rep                    |
- |  CM loops: b and rep sensed on gates, out on the R4 mid-point          |
+ |  m3, m4: R3 and R4 mid-points, sensed by the b and out CM loops        |
  +-----------------------------------------------------------------------+
 ```
 
@@ -40,37 +40,54 @@ group's tails and output sources with the same PMOS switch that every unit
 carries. The triode resistors are grouped the same way, so G R_M is a ratio of
 one unit to one unit at every code and VC stays put as the code changes.
 
+apf_top places the servo and the three CM loops beside the core: apf_cmfb_b
+senses m3, apf_cmfb_out senses m4 and apf_cmfb_rep senses repp and repn on its
+gates. The servo's input gates (4000 um2 a device) and the CM loops' sense
+gates sit over wells at vdd and would follow the supply ramp, so apf_servo
+carries two power-up timers. Until about 2 us the servo inputs, m3 and m4 are
+tied to vcm, and until about 5.5 us VC is driven from a diode level near its
+operating point (vref) while the servo's first stage is balanced. After that
+every hold switch is off with its gate at the rail.
+
 ## Results
 
 Figures from the schematic (transistors, no layout yet), from
-`signoff run signoff/apf.toml` (benches ac, tran and stab at each corner, and
-30 fixed-seed mismatch samples of ac at tt). `make` prints signoff's own table
-of the tt column.
+`signoff sim signoff/apf.toml` runs of the benches ac, tran and stab at each
+corner and of 30 fixed-seed mismatch samples of ac at tt. A whole
+`signoff run` has not been made on these cells. `make` prints signoff's own
+table of the tt column.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f0_nearest | ac.f0_near_mhz | 0.85 to 1.15 MHz | 0.965 | 0.948 | 0.982 | met |
-| f0_code0 | ac.f0_code0_mhz | at most 0.5 MHz, tt | 0.489 | | | met |
-| f0_code7 | ac.f0_code7_mhz | at least 2 MHz, tt | 2.105 | | | met |
-| flatness | ac.flat_db | at most 0.5 dB | 0.234 | 0.177 | 0.486 | met |
-| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | 0.17 to 27.95 | | | missed (16 of 30), pending |
-| noise | ac.noise_nv | at most 90 nV/rtHz | 75.6 | 61.0 | 88.8 | met |
-| thd | tran.thd_pct | at most 1 % | 0.99 | 1.59 | 0.75 | missed at ss_cold, pending |
-| function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | -0.08 | | | met |
-| function_lag_tt | tran.lag_deg | 82 to 99.3 deg, tt | 92.4 | | | met |
-| function_gain | tran.gain_db | -0.5 to 0.5 dB | -0.08 | -0.07 | -0.12 | met |
-| function_lag | tran.lag_deg | 82 to 99.3 deg | 92.4 | 93.5 | 91.3 | met |
-| servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 76.9 | 76.9 | 75.2 | met |
-| cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 59.6 | 60.6 | 54.9 | missed at ff_hot (rep loop, code 0), pending |
-| settling | tran.settle_us, worst of three | at most 20 us | 14.7 | 17.2 | 15.9 | met |
-| supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 278.1 | | | met |
+| f0_nearest | ac.f0_near_mhz | 0.85 to 1.15 MHz | 0.973 | 0.955 | 0.988 | met |
+| f0_code0 | ac.f0_code0_mhz | at most 0.5 MHz, tt | 0.493 | | | met |
+| f0_code7 | ac.f0_code7_mhz | at least 2 MHz, tt | 2.121 | | | met |
+| flatness | ac.flat_db | at most 0.5 dB | 0.298 | 0.178 | 0.376 | met |
+| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | MMRANGE | | | missed (MMCOUNT of 30), pending |
+| noise | ac.noise_nv | at most 90 nV/rtHz | 75.4 | 61.6 | 90.9 | missed at ff_hot |
+| thd | tran.thd_pct | at most 1 % | 0.73 | 1.17 | 0.62 | missed at ss_cold, pending |
+| function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | 0.02 | | | met |
+| function_lag_tt | tran.lag_deg | 82 to 99.3 deg, tt | 91.9 | | | met |
+| function_gain | tran.gain_db | -0.5 to 0.5 dB | 0.02 | -0.27 | -0.28 | met |
+| function_lag | tran.lag_deg | 82 to 99.3 deg | 91.9 | 93.0 | 91.0 | met |
+| servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 64.2 | 66.9 | 59.6 | met |
+| cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 62.2 | 61.5 | 61.0 | met |
+| settling | tran.settle_us, worst of three | at most 20 us | 18.4 | 28.1 | 18.8 | missed at ss_cold |
+| supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 284.7 | | | met |
 
-Stretch rows: flatness 0.234 / 0.177 / 0.486 dB against 0.25 dB, noise
-75.6 / 61.0 / 88.8 nV/rtHz against 60, both printed by the same run. The b and
-rep CM loops' margins are not a valid figure of those loops (see the design
-notes, "The rising phase of the CM loops in the stab bench"). The rows of the
-Verilog-A model, the control logic and its flow have no bench yet and stand in
-`signoff/pending` with the layout, the planted faults and the datasheet.
+Stretch rows: flatness 0.298 / 0.178 / 0.376 dB against 0.25 dB, noise
+75.4 / 61.6 / 90.9 nV/rtHz against 60, both printed by the same runs.
+
+Two rows that the first servo and CM loops met are missed with the present
+cells, and they are not in `signoff/pending`, so a `signoff run` of these cells
+fails on them. Settling at ss_cold is held back by the b and out CM loops,
+whose integrators must travel about 50 mV from the trim centre there. Noise at
+ff_hot follows the servo's target, which leaves the gain at 1 MHz 3 % low at
+that corner. Both are described in the design notes ("Third round").
+
+The rows of the Verilog-A model, the control logic and its flow have no bench
+yet and stand in `signoff/pending` with the layout, the planted faults and the
+datasheet.
 
 ## Use
 
@@ -121,7 +138,7 @@ through 1 kOhm, and adds wire-load estimates (30 fF on b, 20 fF on out and rep,
 |---|---|
 | `benches/ac.sp` with `benches/ac_post.py` | f0 at every code (the -90 deg point of out over source), code_near, f0_near_mhz, flat_db (largest abs(20 log10 \|H\|) from 100 kHz to 10 MHz) and noise_nv (.noise at 1 MHz referred to the differential source) at code_near |
 | `benches/tran.sp` with `benches/tran_post.py` | power-up from 0 V with the 1 MHz tone on at code_near: settle_us, gain_db, lag_deg, thd_pct and hd2..hd9; settle_us at codes 0 and 7; idd_ua at code 7, settled, no tone |
-| `benches/stab.sp` | servo_pm_deg at every code, cmfb_pm_deg of the b, out and rep loops at codes 0 and 7, by a Tian probe between blocks |
+| `benches/stab.sp` | servo_pm_deg at every code and of the string's V-to-I loop, cmfb_pm_deg of the b, out and rep loops at codes 0 and 7, by a Tian probe between blocks |
 
 The settling band is 1 mV on VC, 1 mV on the b and out CMs averaged over one
 tone period, and 5 mV on the rep CM.
@@ -129,7 +146,7 @@ tone period, and 5 mV on the rep CM.
 Run time on one thread at tt, measured with `signoff sim` on this machine while
 other simulations shared it: ac about 2 min, tran about 3 min, stab about
 4 min (ss_cold runs take two to three times as long). Two `.ci/run`s on
-clean clones of these cells took 10.9 and 9.4 minutes of wall time on 8 cores
+clean clones of the cells with the first servo and CM loops took 10.9 and 9.4 minutes of wall time on 8 cores
 (77 and 67 CPU minutes), most of it the 30 mismatch samples of ac.
 
 ## Files
