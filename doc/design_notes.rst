@@ -505,6 +505,27 @@ comparison error of 0.23 %, CM offsets below 1.7 mV and gain errors of
 -15.2 % at 100 kHz and -7.3 % at 10 MHz. The next lever for this row is the
 replica's offset, which sits in its pair arrays and mirrors.
 
+On the final cells (Rb at 54.6 um, see the noise entry below) the same run
+gives 0.16 to 1.10 dB, 7 of 30 above 0.8 dB (samples 14, 15, 17, 19, 21, 27
+and 28). The low band now sits 0.3 dB high at tt, so more samples end near
+the limit while the worst one comes down. The review deck gives a comparison
+error of 0.54 % sigma, CM offsets of 0.42, 0.46 and 0.60 mV sigma and a gain
+error at 100 kHz of 6.7 % sigma.
+
+Noise under mismatch
+--------------------
+
+The same 30 samples print ac.noise_nv from 78 to 360 nV/rtHz at tt, against
+75 nV/rtHz nominal (the row judges the corners only). In sample 22, the worst,
+a per-device .noise run with the grouping of the review noise table puts 88 %
+of the output noise power in the CM loops, led by the out loop's fixed part
+(XFD, XFK and XFT of apf_cmfb_out), and 5 % in the bias. That sample has the
+largest differential offset at out (36.7 mV). The CM noise on cmc moves
+the CM of out at 1 MHz, where the loop has no gain, and R4 moves 0.5 % for
+each mV of its CM, so the DC offset across R4 turns that CM noise into
+differential noise. Filtering the fixed part's gate or degenerating it would
+lower the CM noise. Neither was tried.
+
 Power-up with the new servo
 ---------------------------
 

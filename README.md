@@ -63,7 +63,7 @@ table of the tt column.
 | f0_code0 | ac.f0_code0_mhz | at most 0.5 MHz, tt | 0.493 | | | met |
 | f0_code7 | ac.f0_code7_mhz | at least 2 MHz, tt | 2.121 | | | met |
 | flatness | ac.flat_db | at most 0.5 dB | 0.298 | 0.178 | 0.376 | met |
-| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | MMRANGE | | | missed (MMCOUNT of 30), pending |
+| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | 0.16 to 1.10 | | | missed (7 of 30), pending |
 | noise | ac.noise_nv | at most 90 nV/rtHz | 75.4 | 61.6 | 90.9 | missed at ff_hot |
 | thd | tran.thd_pct | at most 1 % | 0.73 | 1.17 | 0.62 | missed at ss_cold, pending |
 | function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | 0.02 | | | met |
