@@ -289,16 +289,16 @@ def unit_cell(library, dev):
     block.via1(x_sws, y_top - 1.5)
     block.vwire(M2, x_sws, ss_y, y_top - 1.5, W2)
 
-    # outputs: mirror drain and source drain on one line, moved to the cell
-    # edge under the switches
-    y_jog = (band[0] + band[1]) / 2
-    ports = {"outp": 0.45, "outn": u - 0.45}
-    for x, edge in ((x_outp, ports["outp"]), (x_outn, ports["outn"])):
+    # outputs: mirror drain and source drain on one short line, each onto its
+    # own row bus inside the cell, outp under the pair and outn above it
+    y_outp = snap((mirror.terms["bt"][3] + y_mirror + pair.terms["bb"][1] + y_pair) / 2)
+    y_outn = snap((pair.terms["bt"][3] + y_pair + source.terms["bb"][1] + y_source) / 2)
+    for x, y in ((x_outp, y_outp), (x_outn, y_outn)):
         block.via1(x, y_mirror)
         block.via1(x, y_source)
-        block.vwire(M2, x, y_mirror, y_jog + W2 / 2, W2)
-        block.hwire(M2, y_jog, x, edge, W2)
-        block.vwire(M2, edge, y_jog - W2 / 2, top, W2)
+        block.vwire(M2, x, y_mirror, y_source, W2)
+        block.via2(x, y)
+    ports = {}
 
     # ports that climb to the channel
     ports["inp"] = m1.at("gt")[0]
@@ -314,6 +314,8 @@ def unit_cell(library, dev):
 
     block.top = top
     block.ports = ports
+    block.out_y = {"outp": y_outp, "outn": y_outn}
+    block.out_x = {"outp": x_outp, "outn": x_outn}
     block.geometry = {"y_rs": y_rs, "y_mirror": y_mirror, "y_pair": y_pair, "band": band, "rail": (rail[1], rail[3])}
     return block
 
@@ -324,9 +326,9 @@ def unit_cell(library, dev):
 # group's pairs share a centroid.
 SLICE_ORDER = [("enb2", False), ("enb2", False), ("enb1", False), ("vss", False), ("enb0", False),
                ("vss", True), ("enb1", True), ("enb2", True), ("enb2", True)]
-# outp and outn, and the two inputs, sit apart to keep their coupling out of
-# the differential load
-BUSES = ["outp", "ip", "vdd", "enb0", "enb1", "enb2", "vtail", "cmc", "vss", "in", "outn"]
+# the two inputs sit apart to keep their coupling out of the differential load
+BUSES = ["ip", "vdd", "enb0", "enb1", "enb2", "vtail", "cmc", "vss", "in"]
+W_OUT = 0.3  # out buses and trunks, minimum width
 BUS_PITCH = 0.8
 DUMMY_WIDTH = 4.6
 
@@ -388,7 +390,7 @@ def slice_row(library, dev, unit, dummy, name):
     block.height = unit.top + 0.6 + BUS_PITCH * len(BUSES)
     block.sub(dummy, 0, 0)
     block.sub(dummy, block.width - DUMMY_WIDTH, 0, mirror=True)
-    lines = {"outp": "outp", "outn": "outn", "inp": "ip", "inn": "in", "cmc": "cmc", "vtail": "vtail"}
+    lines = {"inp": "ip", "inn": "in", "cmc": "cmc", "vtail": "vtail"}
     for position, (enable, mirror) in enumerate(SLICE_ORDER):
         x0 = DUMMY_WIDTH + position * u
         block.sub(unit, x0, 0, mirror=mirror)
@@ -400,12 +402,23 @@ def slice_row(library, dev, unit, dummy, name):
             block.via2(xx, y)
     for bus in BUSES:
         block.hwire(M3, bus_y(unit, bus), 0.1, block.width - 0.1, W3)
+
+    # outp leaves the row on the left and outn on the right, each bus no
+    # longer than its vias need
+    for net, y in unit.out_y.items():
+        xs = [DUMMY_WIDTH + k * u + (u - unit.out_x[net] if mirror else unit.out_x[net])
+              for k, (_, mirror) in enumerate(SLICE_ORDER)]
+        if net == "outp":
+            block.hwire(M3, y, 0.1, max(xs) + 0.185, W_OUT)
+        else:
+            block.hwire(M3, y, min(xs) - 0.185, block.width - 0.1, W_OUT)
     return block
 
 
 def label_row(block, unit, names):
     for bus, net in names.items():
-        block.label(M3, 0.3, bus_y(unit, bus), net)
+        y = unit.out_y[bus] if bus in unit.out_y else bus_y(unit, bus)
+        block.label(M3, block.width - 0.3 if bus == "outn" else 0.3, y, net)
     block.label(M1, DUMMY_WIDTH / 2, 0.2, "vss")
     block.label(M1, DUMMY_WIDTH / 2, (unit.geometry["rail"][0] + unit.geometry["rail"][1]) / 2, "vdd")
 
@@ -498,7 +511,14 @@ class TriodeRow:
             block.vwire(M2, xx, y0, y + 0.185, W2)
             block.via2(xx, y)
         for net in self.buses:
-            block.hwire(M3, self.bus_y(net), 0.1, self.width - 0.1, W3)
+            if net in ("outp", "outn"):
+                xs = [xx for xx, _, line in lines if line == net]
+                if net == "outp":
+                    block.hwire(M3, self.bus_y(net), 0.1, max(xs) + 0.185, W_OUT)
+                else:
+                    block.hwire(M3, self.bus_y(net), min(xs) - 0.185, self.width - 0.1, W_OUT)
+            elif not net.startswith("-"):
+                block.hwire(M3, self.bus_y(net), 0.1, self.width - 0.1, W3)
         self.height = self.bus_y(self.buses[-1]) + 0.6
 
     def bus_y(self, net):
@@ -762,13 +782,13 @@ def interleaved_columns():
     return columns
 
 
-def trunks(block, drops, order, x, top, low=None):
+def trunks(block, drops, order, x, top, low=None, width=TRUNK_WIDTH):
     """Fourth-metal trunks from the lowest drop to top, one a net."""
     placed = {}
     for net in order:
         ys = drops[net]
         bottom = low.get(net, min(ys)) if low else min(ys)
-        block.vwire(M4, x, bottom, top, TRUNK_WIDTH)
+        block.vwire(M4, x, bottom, top, width)
         for y in ys:
             block.via3(x, y)
         placed[net] = x
@@ -779,19 +799,31 @@ def trunks(block, drops, order, x, top, low=None):
 def core(library, dev, unit, row_cells, caps, rep):
     block = Block(library, "apf_core")
     drivers = [("enb0", "g31"), ("enb1", "g32"), ("enb2", "g34"), ("enb0", "g41"), ("enb1", "g42"), ("enb2", "g44")]
+    # empty tracks keep outp, m4 and outn apart in the triode channel
     triodes = TriodeRow(library, dev, "apf_triode_row", interleaved_columns(), drivers,
-                        order=["bp", "m3", "bn", "vc", "outp", "m4", "outn"])
-    y_triode = 0.0
-    block.sub(triodes.block, 0, y_triode)
-    y = triodes.height + 1.0
+                        order=["outp", "-0", "-1", "m4", "-2", "-3", "outn", "-4", "-5",
+                               "bp", "m3", "bn", "vc"])
+
+    # OTA1 at the foot, the triode row between the slices of OTA2, so the
+    # out trunks span two slice rows only
     rows = {}
-    for name in ("ota1", "s0", "s1", "s2"):
+    y = 0.0
+    for name in ("ota1", "s0", "triode", "s1", "s2"):
         rows[name] = y
-        block.sub(row_cells, 0, y)
-        y += row_cells.height
+        if name == "triode":
+            block.sub(triodes.block, 0, y)
+            y += triodes.height + 1.0
+        else:
+            block.sub(row_cells, 0, y)
+            y += row_cells.height
+    y_triode = rows["triode"]
+
+    # out trunks outside the rows, outp on the left and outn on the right
+    right = max(row_cells.width, triodes.width)
+    x_out = {"outp": -1.5, "outn": right + 2.0}
 
     # C under the replica, which sits beside OTA2
-    x_caps = max(row_cells.width, triodes.width) + 3.0
+    x_caps = right + 8.0
     block.sub(caps, x_caps, 0)
     block.sub(caps, x_caps + caps.width + 1.0, 0, mirror=True)
     block.rect(M3, x_caps + caps.width - 0.5, caps.plate[0], x_caps + caps.width + 1.5, caps.plate[1])
@@ -815,22 +847,32 @@ def core(library, dev, unit, row_cells, caps, rep):
         for bus in BUSES:
             net = nets.get(bus, bus)
             drops.setdefault(net, []).append(rows[name] + bus_y(unit, bus))
+        for bus, y_bus in unit.out_y.items():
+            drops.setdefault(nets[bus], []).append(rows[name] + y_bus)
     for bus in triodes.buses:
-        if (bus.startswith("g") and bus[1] in "34") or bus == "mr":
+        if (bus.startswith("g") and bus[1] in "34") or bus == "mr" or bus.startswith("-"):
             continue
         drops.setdefault(bus, []).append(y_triode + triodes.bus_y(bus))
-    order = ["vss", "outp", "vdd", "outn", "vc", "inp", "enb0", "inn", "enb1", "m3", "enb2", "m4",
+
+    # out buses reach their trunks beyond the row ends
+    for net, x in x_out.items():
+        for y_bus in drops[net]:
+            end = 0.3 if x < 0 else min(row_cells.width, triodes.width) - 0.5
+            block.hwire(M3, y_bus, x - 0.15, end, W_OUT)
+        trunks(block, drops, [net], x, max(drops[net]) + 1.0, width=W_OUT)
+
+    order = ["vss", "vdd", "vc", "inp", "enb0", "inn", "enb1", "m3", "enb2", "m4",
              "vtail", "cmb", "repp", "cmo", "repn"]
-    low = {}
-    top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn"]}
-    placed = {}
+    y_plate = rows["ota1"] + 20.0
+    low = {"vss": y_plate - 0.6}
+    top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn", "outp", "outn"]}
+    placed = dict(x_out)
     x = 7.0
     for net in order:
         placed.update(trunks(block, drops, [net], x, top[net], low))
         x += CORE_PITCH
 
     # the plates reach the vss trunk on third metal under OTA1's Rs
-    y_plate = rows["ota1"] + 20.0
     block.rect(M3, placed["vss"] - 0.5, y_plate - 0.5, x_caps + 1.0, y_plate + 0.5)
     block.via3(placed["vss"], y_plate)
 
