@@ -25,7 +25,7 @@ DEVICES = {
     "apf_drivep": ("pfet_01v8", "w 0.42 l 0.15 viagl 100"),
     "apf_driven": ("nfet_01v8", "w 0.42 l 0.15 viagl 100"),
     "apf_repsource": ("pfet_01v8_lvt", f"w 0.84 l 6.8 {RING}"),
-    "apf_cap": ("cap_mim_m3_1", "w 25.17 l 25.17"),
+    "apf_cap": ("cap_mim_m3_1", "w 24.32 l 24.32"),
 }
 
 M1, VIA1 = (68, 20), (68, 44)
@@ -539,7 +539,7 @@ def cap_array(library, dev):
     block = Block(library, "apf_cap_array")
     cap = dev["apf_cap"]
     px = cap.x1 - cap.x0
-    py = 26.1
+    py = cap.y1 - cap.y0 + 0.53
     top = cap.terms["top"]
     x0 = -cap.x0
     y0 = -cap.y0
