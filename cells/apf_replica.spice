@@ -30,14 +30,17 @@ XP8 d g s s apf_replica_string
 .ends
 
 * MIRROR ARRAYS
-* Four parallel strings of four of the unit's mirror devices and of its Rs, so
-* that the degeneration and the diode drop, and with them the pair's drain
-* headroom, track the unit over corners at 16 times its area.
+* Six parallel strings of six of the unit's mirror devices: the unit's W/L at
+* 36 times its area, so the diode drop and the pair's drain headroom follow
+* the unit within a few mV over corners. A single long device of the same W/L
+* sits 80 mV lower and spreads the replica gain against the unit by 1 %.
 .subckt apf_replica_mirrordev d g s b
 XS1 n1 g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XS2 n2 g n1 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XS3 n3 g n2 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XS4 d g n3 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XS4 n4 g n3 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XS5 n5 g n4 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XS6 d g n5 b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 .ends
 
 .subckt apf_replica_mirror d g s b
@@ -45,8 +48,13 @@ XP1 d g s b apf_replica_mirrordev
 XP2 d g s b apf_replica_mirrordev
 XP3 d g s b apf_replica_mirrordev
 XP4 d g s b apf_replica_mirrordev
+XP5 d g s b apf_replica_mirrordev
+XP6 d g s b apf_replica_mirrordev
 .ends
 
+* MIRROR RESISTORS
+* Four parallel strings of four of the unit's Rs, so that the degeneration
+* and the drop on Rs track the unit over corners.
 .subckt apf_replica_rsstring a b
 XS1 a k1 b sky130_fd_pr__res_high_po w=0.35 l=80
 XS2 k1 k2 b sky130_fd_pr__res_high_po w=0.35 l=80
@@ -65,11 +73,12 @@ XP4 a b apf_replica_rsstring
 * The unit topology with large mirrors and sources: their mismatch would
 * otherwise appear as a rep offset that the servo reads as a gain error.
 * Same current densities as the unit, so the operating point matches.
-.subckt apf_replica_body vdd vss d1 d2 tail outp outn cmc vtail
+.subckt apf_replica_body vdd vss d1 d2 tail outp outn cmc vfix vtail
 XSWT st vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.38 ps=10.38
 XSWS ss vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.38 ps=10.38
 * tail, same device as the unit tail
 XMT tail vtail st vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.42 as=1.42 pd=10.38 ps=10.38
+
 * degenerated mirrors, gm Rs as in the unit
 XM3 d1 d1 s1 vss apf_replica_mirror
 XM4 d2 d2 s2 vss apf_replica_mirror
@@ -79,17 +88,46 @@ XR3 s1 vss apf_replica_rs
 XR4 s2 vss apf_replica_rs
 XR5 s5 vss apf_replica_rs
 XR6 s6 vss apf_replica_rs
-* sources, unit W/L at 4 times the area, at the width of the CM loop's copy
-* (0.84/8); larger gates would put a pole near 0.5 MHz on the CM control of
-* the replica
-XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* fixed sources, 0.81 uA at tt (46 % of the source current), 57 um2 each for
+* matching; gate from the replica's own bias. Two devices in series because
+* the pfet_01v8_lvt models end at L = 20 um.
+XM7F outn vfix f7 vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=15 ad=0.55 as=0.55 pd=4.78 ps=4.78
+XM7G f7 vfix ss vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=15 ad=0.55 as=0.55 pd=4.78 ps=4.78
+XM8F outp vfix f8 vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=15 ad=0.55 as=0.55 pd=4.78 ps=4.78
+XM8G f8 vfix ss vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=15 ad=0.55 as=0.55 pd=4.78 ps=4.78
+* trim sources on the CM control at 0.6 times the loop copy's current. The
+* gate area stays that of the former 0.84/6.8 source, so the cmc pole does not
+* move. The trim cannot fall below 0.6 times the loop's fixed current, so it
+* must carry about half the source current to keep range below its operating
+* point.
+XM7 outn cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=9.6 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XM8 outp cmc ss vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=9.6 ad=0.17 as=0.17 pd=1.78 ps=1.78
+.ends
+
+* FIXED SOURCE BIAS
+* A copy of the unit tail at its density feeds a PMOS diode of the fixed
+* source geometry, so the fixed part follows the sink current over corners
+* and the CM loop trims only mismatch. Each unit has its own, so the unit
+* keeps the ports of the signal unit.
+.subckt apf_replica_fixbias vdd vss vfix vtail
+* tail copy, 0.81 uA: its drain sits lower than the unit tail's
+XSW sf vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFT fn vtail sf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long NMOS mirror, away from weak inversion for current matching
+XFN fn fn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFM vfix fn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode behind the same switch as the sources
+XSD sd vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.42 as=1.42 pd=10.38 ps=10.38
+XFD vfix vfix fd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=15 ad=0.55 as=0.55 pd=4.78 ps=4.78
+XFE fd vfix sd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=15 ad=0.55 as=0.55 pd=4.78 ps=4.78
 .ends
 
 .subckt apf_replica_unit vdd vss inp inn outp outn cmc vtail
+XFB vdd vss vfix vtail apf_replica_fixbias
 XM1 d1 inp tail apf_replica_pairdev
 XM2 d2 inn tail apf_replica_pairdev
-XB vdd vss d1 d2 tail outp outn cmc vtail apf_replica_body
+XB vdd vss d1 d2 tail outp outn cmc vfix vtail apf_replica_body
 .ends
 
 * Rrep

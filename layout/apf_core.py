@@ -24,7 +24,11 @@ DEVICES = {
     "apf_triode": ("nfet_01v8_lvt", f"w 0.84 l 3 {RING}"),
     "apf_drivep": ("pfet_01v8", "w 0.42 l 0.15 viagl 100"),
     "apf_driven": ("nfet_01v8", "w 0.42 l 0.15 viagl 100"),
-    "apf_repsource": ("pfet_01v8_lvt", f"w 0.84 l 6.8 {RING}"),
+    "apf_trim": ("pfet_01v8_lvt", f"w 0.6 l 9.6 {RING}"),
+    "apf_fixsource": ("pfet_01v8_lvt", f"w 1.9 l 15 {RING}"),
+    "apf_fixswitch": ("pfet_01v8", "w 1 l 0.15 viagl 100"),
+    "apf_fixtail": ("pfet_01v8_lvt", f"w 1 l 4 {RING}"),
+    "apf_fixmirror": ("nfet_01v8", f"w 1 l 16 {RING}"),
     "apf_cap": ("cap_mim_m3_1", "w 24.32 l 24.32"),
 }
 
@@ -567,10 +571,10 @@ def cap_array(library, dev):
 # time, each row with its channel above. The sizes of the arrays are set here
 # and in cells/apf_replica.spice alone.
 PAIR_SERIES, PAIR_STRINGS = 8, 8
-MIRROR_SERIES, MIRROR_STRINGS = 4, 4
+MIRROR_SERIES, MIRROR_STRINGS = 6, 6
 RS_SERIES, RS_STRINGS = 4, 4
 PAIR_ROW_UNITS = [0, 1, 1, 0, 0, 1, 1, 0]
-MIRROR_ROW_UNITS = [0, 1, 1, 0]
+MIRROR_ROW_UNITS = [0, 1, 1, 0, 0, 1]
 RS_PITCH = 2.3
 
 
@@ -665,59 +669,92 @@ def rs_row(library, rs, name, strings, series):
     return block
 
 
-def replica_body_row(library, dev):
-    """Switches, tails and output sources of both replica units, in one well at vdd."""
-    block = Block(library, "apf_replica_body")
-    switch, tail, source = dev["apf_switch"], dev["apf_tail"], dev["apf_repsource"]
+SWITCHES = ("apf_switch", "apf_fixswitch")
+
+
+def chain_row(library, dev, name, chains, well, taps=()):
+    """Devices on one centre line, each chain joined strip to strip on first metal.
+
+    A chain is a list of (device, left net, right net, gate net). A switch has
+    its left strip on its side ring, which is the rail. Consecutive devices of
+    one kind on one gate net share a gate bar.
+    """
+    block = Block(library, name)
     gap = 0.4
-    y = 0.8 - switch.y0
-    channel = Channel(block, y + switch.y1)
+    used = {item[0] for chain in chains for item in chain}
+    y = 0.8 - min(dev[n].y0 for n in used)
+    channel = Channel(block, y + max(dev[n].y1 for n in used))
     rail = (0.0, 0.3)
     x = 0.6
-    for u in range(2):
-        swt = block.place(switch, x - switch.x0, y)
-        x += switch.x1 - switch.x0 + gap
-        mt = block.place(tail, x - tail.x0, y)
-        x += tail.x1 - tail.x0 + gap
-        m8 = block.place(source, x - source.x0, y)
-        x += source.x1 - source.x0 + gap
-        sws = block.place(switch, x + switch.x1, y, mirror=True)
-        x += switch.x1 - switch.x0 + gap
-        m7 = block.place(source, x - source.x0, y)
-        x += source.x1 - source.x0 + gap + 0.6
-        block.hwire(M1, y, swt.term("bl")[0], swt.term("l")[2], 0.32)
-        block.hwire(M1, y, swt.term("r")[0], mt.term("l")[2], 0.32)
-        block.hwire(M1, y, sws.term("l")[0], sws.term("bl")[2], 0.32)
-        block.hwire(M1, y, m8.term("r")[0], sws.term("r")[2], 0.32)
-        for s in (swt, sws):
-            side = s.term("bl")
-            block.rect(M1, side[0], rail[0], side[2], side[3])
-            for pad in ("gt", "gb"):
-                block.box(M1, s.at(pad)[0], s.at(pad)[1] + (0.045 if pad == "gt" else -0.045), 0.16, 0.16)
-            block.via1(s.x, s.at("gt")[1] + 0.045)
-            channel.line(s.x, s.at("gt")[1] + 0.045, "vss")
-        for device in (mt, m8, m7):
-            band = device.term("bb")
-            block.rect(M1, device.x - 0.3, rail[0], device.x + 0.3, band[3])
-            block.via1(device.x, device.at("gt")[1] + 0.045)
-        channel.line(mt.x, mt.at("gt")[1] + 0.045, "vtail")
-        channel.line(m8.x, m8.at("gt")[1] + 0.045, "cmr")
-        channel.line(m7.x, m7.at("gt")[1] + 0.045, "cmr")
-        for device, side, net in ((mt, "r", f"tail{u}"), (m8, "l", "repp"), (m7, "l", f"ss{u}"),
-                                  (m7, "r", "repn")):
-            block.via1(*device.at(side))
-            channel.line(device.at(side)[0], device.at(side)[1], net)
-        xj = (m8.term("r")[2] + sws.term("r")[0]) / 2
-        block.via1(xj, y)
-        channel.line(xj, y, f"ss{u}")
+    for chain in chains:
+        placed = []
+        for device_name, left, right, gate in chain:
+            device = dev[device_name]
+            placed.append(block.place(device, x - device.x0, y))
+            x += device.x1 - device.x0 + gap
+        x += 0.6
+        for k, (item, d) in enumerate(zip(chain, placed)):
+            device_name, left, right, gate = item
+            if device_name in SWITCHES:
+                side = d.term("bl")
+                block.hwire(M1, y, side[0], d.term("l")[2], 0.32)
+                block.rect(M1, side[0], rail[0], side[2], side[3])
+                for pad in ("gt", "gb"):
+                    block.box(M1, d.at(pad)[0], d.at(pad)[1] + (0.045 if pad == "gt" else -0.045), 0.16, 0.16)
+            else:
+                band = d.term("bb")
+                block.rect(M1, d.x - 0.3, rail[0], d.x + 0.3, band[3])
+                if k == 0:
+                    block.via1(*d.at("l"))
+                    channel.line(d.at("l")[0], y, left)
+            if k + 1 < len(chain):
+                after = placed[k + 1]
+                block.hwire(M1, y, d.term("r")[0], after.term("l")[2], 0.32)
+                if right in taps:
+                    xj = (d.term("r")[2] + after.term("l")[0]) / 2
+                    block.via1(xj, y)
+                    channel.line(xj, y, right)
+            else:
+                block.via1(*d.at("r"))
+                channel.line(d.at("r")[0], y, right)
+            shared = k > 0 and chain[k - 1][0] == device_name and chain[k - 1][3] == gate
+            if shared:
+                g0, g1 = placed[k - 1].term("gt"), d.term("gt")
+                block.rect(M1, g0[0], g0[1], g1[2], g0[3])
+            else:
+                block.via1(d.x, d.at("gt")[1] + 0.045)
+                channel.line(d.x, d.at("gt")[1] + 0.045, gate)
     block.width = x
     block.rect(M1, 0.1, rail[0], x - 0.1, rail[1])
-    block.rect(NWELL, 0.6, y + switch.y0, x - 1.0, y + switch.y1)
+    if well:
+        block.rect(NWELL, 0.6, 0.3, x - 1.0, channel.top)
     block.via1(x - 0.4, 0.15)
-    channel.line(x - 0.4, 0.15, "vdd")
+    channel.line(x - 0.4, 0.15, "vdd" if well else "vss")
     block.height = channel.finish(block.width)
     block.channel = channel
     return block
+
+
+def replica_body_rows(library, dev):
+    """Switches, tail, split output sources and fixed-source bias of each unit, then the bias NMOS."""
+    rows = []
+    for u in range(2):
+        ss, vfix = f"ss{u}", f"vfix{u}"
+        chains = [
+            [("apf_switch", "vdd", f"st{u}", "vss"), ("apf_tail", f"st{u}", f"tail{u}", "vtail")],
+            [("apf_switch", "vdd", ss, "vss"), ("apf_trim", ss, "repp", "cmr")],
+            [("apf_fixsource", ss, f"f8{u}", vfix), ("apf_fixsource", f"f8{u}", "repp", vfix)],
+            [("apf_fixsource", "repn", f"f7{u}", vfix), ("apf_fixsource", f"f7{u}", ss, vfix),
+             ("apf_trim", ss, "repn", "cmr")],
+            [("apf_fixswitch", "vdd", f"sf{u}", "vss"), ("apf_fixtail", f"sf{u}", f"fn{u}", "vtail")],
+            [("apf_switch", "vdd", f"sd{u}", "vss"), ("apf_fixsource", f"sd{u}", f"fd{u}", vfix),
+             ("apf_fixsource", f"fd{u}", vfix, vfix)],
+        ]
+        rows.append(chain_row(library, dev, f"apf_replica_body{u}", chains, well=True, taps=(ss,)))
+    chains = [[("apf_fixmirror", "fn0", "vss", "fn0"), ("apf_fixmirror", "vss", "vfix0", "fn0")],
+              [("apf_fixmirror", "vfix1", "vss", "fn1"), ("apf_fixmirror", "vss", "fn1", "fn1")]]
+    rows.insert(0, chain_row(library, dev, "apf_replica_fixbias", chains, well=False, taps=("vss",)))
+    return rows
 
 
 def replica(library, dev):
@@ -746,14 +783,14 @@ def replica(library, dev):
         strings = [(f"tail{u}", f"d{n}{u}", "dvp" if n == "1" else "dvn") for n in names]
         rows.append(string_row(library, dev["apf_pair"], f"apf_replica_pair{k}", strings,
                                PAIR_SERIES, body=True, well=True))
-    rows.append(replica_body_row(library, dev))
+    rows += replica_body_rows(library, dev)
     y = 0.0
     drops = {}
     for row in rows:
         block.sub(row, 0, y)
         for net in row.channel.buses:
             drops.setdefault(net, []).append(y + row.channel.bus_y(net))
-        y += row.height + 1.0
+        y += row.height + 0.4
     block.height = y
     block.width = max(row.width for row in rows)
     block.drops = drops
@@ -828,7 +865,7 @@ def core(library, dev, unit, row_cells, caps, rep):
     block.sub(caps, x_caps + caps.width + 1.0, 0, mirror=True)
     block.rect(M3, x_caps + caps.width - 0.5, caps.plate[0], x_caps + caps.width + 1.5, caps.plate[1])
     x_rep = x_caps
-    y_rep = max(rows["s0"], caps.height + 3.0)
+    y_rep = caps.height + 3.0
     block.sub(rep, x_rep, y_rep)
     height = max(y, y_rep + rep.height)
     straps = ["vdd", "vss", "vtail", "repp", "repn"]
