@@ -27,24 +27,24 @@ XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias
 XSERVO vdd 0 vcm repp repn dvp dvn vc_a vtail iref apf_servo
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
-XCP1 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCP2 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCP3 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCP4 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCP5 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCP6 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCP7 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCP8 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCP9 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN1 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN2 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN3 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN4 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN5 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN6 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN7 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN8 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
-XCN9 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.32 l=24.32
+XCP1 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCP2 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCP3 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCP4 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCP5 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCP6 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCP7 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCP8 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCP9 bp 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN1 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN2 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN3 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN4 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN5 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN6 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN7 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN8 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCN9 bn 0 sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
 XCMB vdd 0 bp bn vcm cmb_a vtail iref apf_cmfb
 XOTA2 vdd 0 inp inn bp bn outp outn cmo_b vtail enb0 enb1 enb2 apf_ota3
 XR4 outp outn m4 vc 0 enb0 enb1 enb2 apf_trires
