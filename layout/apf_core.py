@@ -133,9 +133,12 @@ class Block:
             self.cell.add(gdstk.Reference(device.cell, (snap(x), snap(y))))
         return Placed(device, snap(x), snap(y), mirror)
 
-    def sub(self, block, x, y, mirror=False):
-        # mirror about the block's own vertical axis at x = 0, then move
-        if mirror:
+    def sub(self, block, x, y, mirror=False, flip=False):
+        # mirror about the block's own vertical axis at x = 0, or flip it
+        # upside down, then move
+        if flip:
+            self.cell.add(gdstk.Reference(block.cell, (snap(x), snap(y + block.height)), x_reflection=True))
+        elif mirror:
             self.cell.add(gdstk.Reference(block.cell, (snap(x + block.width), snap(y)),
                                           rotation=3.141592653589793, x_reflection=True))
         else:
@@ -803,6 +806,7 @@ def replica(library, dev):
 # trunks run up over the rows and drop onto the row buses; each trunk carries
 # its port's label at its top end.
 TRUNK_PITCH = 2.0
+FLIPPED = ("s1",)
 CORE_PITCH = 4.0  # wider over the slices, where the trunks run long side by side
 TRUNK_WIDTH = 0.5
 
@@ -841,19 +845,25 @@ def core(library, dev, unit, row_cells, caps, rep):
                         order=["outp", "-0", "-1", "m4", "-2", "-3", "outn", "-4", "-5",
                                "bp", "m3", "bn", "vc"])
 
-    # OTA1 at the foot, the triode row between the slices of OTA2, so the
-    # out trunks span two slice rows only
+    # OTA1 at the foot, then the slices of OTA2 with the triode row under the
+    # top slice, which is upside down: its out buses then lie next to those
+    # of the slice below, and the out trunks are short
     rows = {}
     y = 0.0
-    for name in ("ota1", "s0", "triode", "s1", "s2"):
+    for name in ("ota1", "s2", "s0", "triode", "s1"):
         rows[name] = y
         if name == "triode":
             block.sub(triodes.block, 0, y)
             y += triodes.height + 1.0
         else:
-            block.sub(row_cells, 0, y)
+            block.sub(row_cells, 0, y, flip=name in FLIPPED)
             y += row_cells.height
     y_triode = rows["triode"]
+
+    def at(name, y_local):
+        if name in FLIPPED:
+            return rows[name] + row_cells.height - y_local
+        return rows[name] + y_local
 
     # out trunks outside the rows, outp on the left and outn on the right
     right = max(row_cells.width, triodes.width)
@@ -883,9 +893,9 @@ def core(library, dev, unit, row_cells, caps, rep):
     for name, nets in slices.items():
         for bus in BUSES:
             net = nets.get(bus, bus)
-            drops.setdefault(net, []).append(rows[name] + bus_y(unit, bus))
+            drops.setdefault(net, []).append(at(name, bus_y(unit, bus)))
         for bus, y_bus in unit.out_y.items():
-            drops.setdefault(nets[bus], []).append(rows[name] + y_bus)
+            drops.setdefault(nets[bus], []).append(at(name, y_bus))
     for bus in triodes.buses:
         if (bus.startswith("g") and bus[1] in "34") or bus == "mr" or bus.startswith("-"):
             continue
