@@ -627,3 +627,193 @@ f0 falls by the 6.7 % that b gained, and f0_code7 misses its 2 MHz. The
 flatness is lost at 10 MHz (gain_10mhz_db -0.54 dB), where the out node's
 extra 0.26 pF sets a lower out pole. Both need the design, not the drawing:
 about 6.5 % less MIM on b, and less load on out.
+
+Out buses inside the units
+--------------------------
+
+In that drawing each OTA2 unit carried out on a 20 um second-metal line from
+the mirror row past the sources and switches to the channel, the row bus ran
+between two neighbouring buses, and each trunk ran over three slice rows and
+OTA1, on top of the units' own port lines. outp carried 249 fF of wiring.
+
+Fix:
+
+- The mirror drain and the source drain of a unit are joined by one 11.6 um
+  second-metal line, which drops onto a third-metal bus of minimum width
+  that runs through the row inside the units: outp between the mirrors and
+  the pair, outn between the pair and the sources. The channel above the row
+  no longer carries out, and each bus stops at its last via.
+- outp leaves every row on the left and outn on the right, on fourth-metal
+  trunks of minimum width outside the rows, with no metal beside them.
+- The triode row sits among the slices of OTA2, and two empty tracks keep
+  outp, m4 and outn apart in its channel.
+- The crossed slice sits next to OTA1 and the top slice is placed upside
+  down over the triode row, so that its out buses lie near those of the slice
+  below. The out trunks span about 190 um instead of 460 um, and the input
+  trunks reach only OTA1 and the crossed slice.
+
+Cap bench of ``signoff/apf_core.toml`` (core alone, extracted, at its
+operating point) and the net's wiring in the extracted netlist:
+
+=====================  ===============  ==================  =================
+Figure                 first drawing    buses in the units  top slice flipped
+=====================  ===============  ==================  =================
+outp, tt               455 fF           359.1 fF            352.5 fF
+outn, tt                                364.8 fF            357.3 fF
+outp, ss_cold/ff_hot   458 / 452 fF     361.9 / 355.6 fF    355.3 / 349.0 fF
+outp wiring            249 fF           142.6 fF            136.0 fF
+outn wiring            272 fF           150.5 fF            143.4 fF
+outp to outn           22 fF            12.7 fF             12.7 fF
+=====================  ===============  ==================  =================
+
+The schematic gives 200 fF for the devices on outp. The rest is inherent to
+three rows of units: each slice row adds about 32 fF (its bus and nine
+lines), the triode row and the two trunks the remainder. 300 fF is not
+reached. Moving the out trunks 2 um further from the rows changed nothing
+(135.9 and 144.0 fF of wiring).
+
+Out buses that avoided each other's lines
+-----------------------------------------
+
+With outp between the mirrors and the pair and outn between the pair and the
+sources, each bus crosses the other side's line in all 27 units. We moved
+outp under the mirrors and outn over the vdd band, so that neither crosses
+and the buses lie 14.7 um apart. outp to outn fell from 12.7 to 6.7 fF, but
+outn gained 13 fF to vdd over the band and outp 10 fF to vss beside the Rs
+lines: the cap bench read 364.6 and 377.9 fF at tt against 359.3 and 364.7
+fF, and outn stood 3.6 % above outp.
+
+Fix: the buses went back between the device rows.
+
+Out buses off the grid
+----------------------
+
+The first drawing of the inner buses failed m3.1 in KLayout and met3.1 in
+Magic at the left end of a slice row's outp bus. The bus height was the
+midpoint between two device rings, which lies off the 5 nm grid, and the bus
+in the row cell and its extension to the trunk in the core were rounded to
+heights 5 nm apart.
+
+Fix: the bus heights are snapped to the grid in the unit cell.
+
+outn open beyond the slice rows
+-------------------------------
+
+LVS then found outn without 27 nfet_01v8_lvt and 27 pfet_01v8_lvt
+source/drain terminals. The extension to the right-hand trunk started at the
+width of the triode row, which is 6 um wider than a slice row, so it never
+met the slice rows' buses.
+
+Fix: every extension starts inside the narrower row.
+
+MIM plates cut from vss
+-----------------------
+
+With OTA1 at the foot of the core, LVS found vss without the two MIM bottom
+plates. The vss trunk began at OTA1's channel, above the third-metal strap
+that joins the plates under OTA1's Rs.
+
+Fix: the vss trunk reaches down to the strap.
+
+C sized on the extracted core
+-----------------------------
+
+With the inner buses, b carried 12.56 pF at tt (cap bench, extracted) with
+25.17 um units: 11.58 pF of MIM, 0.53 pF of fourth metal over the top plates
+and the rest gates and wiring. f0 goes as 1 over the whole capacitance on b,
+so the unit was cut to 24.32 um and then to 24.24 um, which leaves 10.74 pF of
+MIM a side. The schematic and the stab bench's copy of C list nine units of
+24.24 um a side.
+
+==================  ========  ========  ========
+Figure              25.17 um  24.32 um  24.24 um
+==================  ========  ========  ========
+b at tt, pF         12.56     11.77     11.69
+b at ff_hot, pF     11.25     10.54     10.48
+f0_code0, MHz       0.449     0.478     0.481
+f0_code7, MHz       1.920     2.037     2.048
+==================  ========  ========  ========
+
+The f0 rows are extracted ac runs at tt (see the table below). The b_cap and
+b_cap_n rows of ``signoff/apf_core.toml`` follow the drawn C (10.25 to
+13.5 pF).
+
+The schematic lacks the 0.8 pF that extraction adds on b. On the schematic
+the same cells give f0_code0 0.521 MHz and f0_code7 2.235 MHz at tt
+(``signoff sim signoff/apf.toml ac --corner tt``), so f0_code0 misses its
+0.5 MHz there while the extracted core meets it.
+
+Replica with split sources
+--------------------------
+
+The replica is drawn from the netlist with split output sources: mirror
+arrays of six strings of six devices, fixed sources of two 1.9/15 devices in
+series a side on vfix, trim sources of 0.6/9.6, and one fixed-source bias in
+each unit.
+
+- The mirror arrays are six rows of eight strings, three rows a unit in the
+  order 0, 1, 1, 0, 0, 1. Each row holds two strings of each of its unit's
+  four arrays in mirrored order, so that the four arrays of a unit share one
+  centroid. The two units' centroids lie a third of a row apart, because
+  three rows a unit cannot be placed symmetrically.
+- Each unit has one row of PMOS in a well at vdd: the tail and source
+  switches, the tail, the trim sources on cmr, the fixed sources in series
+  pairs, and its bias (the 1/0.15 switch with the 1/4 tail copy, the 4.9/0.15
+  switch with the two 1.9/15 diodes). The four 1/16 NMOS mirrors of both units
+  share one row under them.
+- The replica now starts just above C instead of level with the second slice
+  row, and its rows are 0.4 um apart, so the core stays at 154 279 um2.
+
+DRC and LVS passed at the first run.
+
+ac runs on the extracted core
+-----------------------------
+
+Each run below is ``signoff sim build/tmp/apf.toml ac --corner tt --samples 0
+-j 1``, with a copy of ``signoff/apf.toml`` kept under build/ that lists
+apf_core with its layout key and drops the blocks that the core contains, so
+none of them is a sign-off. The bench still adds its own wire-load estimates
+on b and out.
+
+=============  =======  =======  =======  =======  =======  ========
+Figure         first    inner    24.32    replica  24.24    flipped
+               drawing  buses    um C              um C     slice
+=============  =======  =======  =======  =======  =======  ========
+f0_code0       0.446    0.449    0.478    0.478    0.481    0.481
+f0_code7       1.907    1.920    2.037    2.036    2.048    2.050
+code_near      3        3        2        2        2        2
+flat_db        0.542    0.333    0.539    0.532    0.531    0.514
+gain_10mhz_db  -0.542   -0.333   -0.539   -0.532   -0.531   -0.514
+noise_nv       69.9     69.7     75.4     75.3     75.4     75.4
+=============  =======  =======  =======  =======  =======  ========
+
+f0 is in MHz, flat_db and gain_10mhz_db in dB, noise_nv in nV/rtHz. The
+replica column has the split sources of the netlist above.
+
+The flatness figure of the first two columns is that of code 3, which the
+excess C on b had made the code nearest 1 MHz. Once C was right, code 2 took
+its place, and the larger R_M of code 2 puts the out pole lower: the loss at
+10 MHz is 0.51 dB at tt, against 0.22 dB on the schematic. Each fF taken off
+out is worth about 0.0025 dB there.
+
+The same run at ff_hot (``--corner ff_hot``):
+
+=============  =============  ===========
+Figure         first drawing  final
+=============  =============  ===========
+f0_code7       1.937 MHz      2.080 MHz
+code_near      3              2
+flat_db        0.841 dB       0.732 dB
+gain_10mhz_db  -0.841 dB      -0.732 dB
+gain_lf_db                    0.571 dB
+noise_nv                      87.8
+=============  =============  ===========
+
+At ff_hot the gain at 100 kHz is also 0.57 dB high, so the loss at 10 MHz is
+not the only error there.
+
+We did not reorder the unit so that the sources sit next to the mirrors. It
+would shorten each out line from 11.6 to about 4.6 um, but the two out buses
+could then lie only 3 to 4 um apart or at the costlier places under the
+mirrors and over the vdd band, and a hand count of the extracted
+capacitances gave about 10 fF a side, with outp and outn about 3 % apart.

@@ -33,7 +33,7 @@ that `make gmid` builds from ngspice sweeps (`doc/gmid/`).
  +-----------------------------------------------------------------------+
 ```
 
-OTA1 drives R3 in parallel with C (11.6 pF of MIM a side), so b = in/(1 + s R_M C).
+OTA1 drives R3 in parallel with C (10.7 pF of MIM a side), so b = in/(1 + s R_M C).
 OTA2 takes 2b - in into R4, which is the all-pass. Every slice is nine unit
 cells in groups of weight 2 (always on), 1, 2 and 4; a code bit switches its
 group's tails and output sources with the same PMOS switch that every unit
@@ -64,6 +64,12 @@ of the tt column.
 | cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 59.6 | 60.6 | 54.9 | missed at ff_hot (rep loop, code 0), pending |
 | settling | tran.settle_us, worst of three | at most 20 us | 14.7 | 17.2 | 15.9 | met |
 | supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 278.1 | | | met |
+
+The table predates the split output sources of the replica and the C of
+24.24 um units. With both, the ac bench on the schematic at tt gives
+f0_code0 0.521 MHz (missed), f0_code7 2.235 MHz, f0_near 1.027 MHz, flat_db
+0.218 dB and noise_nv 76.6 nV/rtHz (`signoff sim signoff/apf.toml ac --corner
+tt`). The other benches and corners have not been run since.
 
 Stretch rows: flatness 0.234 / 0.177 / 0.486 dB against 0.25 dB, noise
 75.6 / 61.0 / 88.8 nV/rtHz against 60, both printed by the same run. The b and
@@ -161,14 +167,22 @@ and `layout/apf_core.py` places and wires them with straight metal:
   the ends, then weight 2, the two always-on units, and the unit of weight 1
   on the centre line), and the right half is mirrored, so each group's input
   pairs share a centroid. Every port of a unit climbs on second metal to a
-  channel of third-metal buses above the row.
-- The triode units of R3 and R4 alternate in one row under OTA1, with the
-  four columns of Rrep in its middle and the six gate inverters at its end.
-- C is a mirrored pair of 3 x 3 arrays of 25.17 um MIM units, under the
-  replica.
+  channel of third-metal buses above the row, except out: a unit's mirror
+  and source drains share one short line onto an out bus of minimum width
+  inside the row, outp between the mirrors and the pair, outn between the
+  pair and the sources.
+- The rows from the foot are OTA1, the crossed slice of OTA2, a b slice, the
+  triode row and the other b slice, upside down, so that the out trunks are
+  short. outp leaves every row on the left and outn on the right.
+- The triode units of R3 and R4 alternate in one row, with the four columns
+  of Rrep in its middle and the six gate inverters at its end.
+- C is a mirrored pair of 3 x 3 arrays of 24.24 um MIM units, under the
+  replica, sized on the extracted core for f0 at code 7.
 - The replica's pair, mirror and Rs arrays are rows of series strings beside
-  OTA2, each row holding both arrays of a pair (or all four mirrors) in
-  common-centroid order.
+  OTA2, each row holding both arrays of a pair (or all four mirrors of a
+  unit) in common-centroid order. Each replica unit has a row of its own for
+  the switches, the tail, the trim and fixed output sources and the
+  fixed-source bias, and the bias NMOS of both units share one row.
 - Fourth-metal trunks tie the row buses together and carry the port labels;
   fifth-metal straps join the replica's trunks to the core's.
 
@@ -179,18 +193,23 @@ apf_trires as cells of their own:
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors | 0 errors | 0 errors |
 | LVS, netgen | match | match | match |
-| Area | 0.154 mm2 (budget 0.16 mm2) | 15 255 um2 | 902 um2 |
+| Area | 0.154 mm2 (budget 0.16 mm2) | 15 049 um2 | 902 um2 |
 
 The cap bench (`benches/core_cap.sp`) measures the extracted core at its
 operating point, schematic figures in parentheses:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cap.cb_pf, C on bp | 12.59 (11.80) | 13.98 | 11.28 |
-| cap.cout_ff, C on outp | 455 (200) | 458 | 452 |
+| cap.cb_pf, C on bp | 11.69 (10.97) | 12.98 | 10.48 |
+| cap.cout_ff, C on outp | 352.5 (200) | 355.3 | 349.0 |
+| cap.coutn_ff, C on outn | 357.3 (200) | 360.1 | 353.8 |
 
-The out node carries 2.3 times its schematic load, above the 165 fF that the
-out pole allows with the next stage. `signoff/apf.toml` still simulates the
-core's schematic (see `signoff/pending` and the design notes).
+The out node still carries 1.8 times its schematic load, above the 165 fF
+that the out pole allows with the next stage, and the extracted core's
+flatness at the 1 MHz code is 0.51 dB at tt and 0.73 dB at ff_hot (see the
+design notes, "ac runs on the extracted core"). `signoff/apf.toml` still simulates the core's
+schematic, which lacks the 0.8 pF that extraction adds on b, so f0 at code 0
+reads 0.521 MHz there against 0.481 MHz on the extracted core (see
+`signoff/pending`).
 
 ![core layout](doc/layout.png)
