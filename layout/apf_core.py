@@ -184,6 +184,7 @@ class Block:
 
 W2 = 0.26  # second-metal wires
 W3 = 0.37  # third-metal wires
+W_LINE = 0.14  # out lines in the units, minimum width
 
 # UNIT CELL
 # Rows from the bottom: the four Rs, the four mirrors, the pair in wells of
@@ -303,7 +304,7 @@ def unit_cell(library, dev):
     for x, y in ((x_outp, y_outp), (x_outn, y_outn)):
         block.via1(x, y_mirror)
         block.via1(x, y_source)
-        block.vwire(M2, x, y_mirror, y_source, W2)
+        block.vwire(M2, x, y_mirror, y_source, W_LINE)
         block.via2(x, y)
     ports = {}
 
@@ -515,7 +516,7 @@ class TriodeRow:
         lines.append((self.width - 0.3, 0.16, "vss"))
         for xx, y0, net in lines:
             y = self.bus_y(net)
-            block.vwire(M2, xx, y0, y + 0.185, W2)
+            block.vwire(M2, xx, y0, y + 0.185, W_LINE if net in ("outp", "outn") else W2)
             block.via2(xx, y)
         for net in self.buses:
             if net in ("outp", "outn"):
