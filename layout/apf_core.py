@@ -184,7 +184,7 @@ class Block:
 
 W2 = 0.26  # second-metal wires
 W3 = 0.37  # third-metal wires
-W_LINE = 0.14  # out lines in the units, minimum width
+W_LINE = 0.14  # lines that carry or cross out, minimum width
 
 # UNIT CELL
 # Rows from the bottom: the four Rs, the four mirrors, the pair in wells of
@@ -245,7 +245,7 @@ def unit_cell(library, dev):
     m2 = block.place(pair, u - x_m1, y_pair)
     for x in (x_d1, x_d2):
         block.via1(x, y_pair - 1.0)
-        block.vwire(M2, x, y_gate, y_pair - 1.0, W2)
+        block.vwire(M2, x, y_gate, y_pair - 1.0, W_LINE)
     tail_y = y_pair
     block.hwire(M1, tail_y, m1.term("r")[0], m2.term("l")[2], 0.32)
     ring = m1.term("bt")
@@ -285,7 +285,7 @@ def unit_cell(library, dev):
     block.via1(x_tail, y_top - 1.5)
     block.via1(x_tail, tail_y)
     block.via1(x_tail, ring[1] + 0.115)
-    block.vwire(M2, x_tail, tail_y, y_top - 1.5, W2)
+    block.vwire(M2, x_tail, tail_y, y_top - 1.5, W_LINE)
 
     # ss from SWS to both sources, on third metal over the tail wire
     x_ss = m7.term("l")[0] - 0.14
@@ -318,7 +318,7 @@ def unit_cell(library, dev):
     for name, device in (("inp", m1), ("inn", m2), ("cmc", m8), ("vtail", mt), ("enbl", swt), ("enbr", sws)):
         y = device.at("gt")[1] + 0.045
         block.via1(ports[name], y)
-        block.vwire(M2, ports[name], y, top, W2)
+        block.vwire(M2, ports[name], y, top, W_LINE if name in ("inp", "inn") else W2)
 
     block.top = top
     block.ports = ports
@@ -516,7 +516,7 @@ class TriodeRow:
         lines.append((self.width - 0.3, 0.16, "vss"))
         for xx, y0, net in lines:
             y = self.bus_y(net)
-            block.vwire(M2, xx, y0, y + 0.185, W_LINE if net in ("outp", "outn") else W2)
+            block.vwire(M2, xx, y0, y + 0.185, W_LINE)
             block.via2(xx, y)
         for net in self.buses:
             if net in ("outp", "outn"):
