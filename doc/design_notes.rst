@@ -651,23 +651,27 @@ Fix:
   down over the triode row, so that its out buses lie near those of the slice
   below. The out trunks span about 190 um instead of 460 um, and the input
   trunks reach only OTA1 and the crossed slice.
+- The out lines, and the second-metal lines that cross the out buses (the
+  unit's input, tail and mirror-gate lines, every line of the triode row),
+  are of the minimum width of 0.14 um.
 
 Cap bench of ``signoff/apf_core.toml`` (core alone, extracted, at its
 operating point) and the net's wiring in the extracted netlist:
 
-=====================  ===============  ==================  =================
-Figure                 first drawing    buses in the units  top slice flipped
-=====================  ===============  ==================  =================
-outp, tt               455 fF           359.1 fF            352.5 fF
-outn, tt                                364.8 fF            357.3 fF
-outp, ss_cold/ff_hot   458 / 452 fF     361.9 / 355.6 fF    355.3 / 349.0 fF
-outp wiring            249 fF           142.6 fF            136.0 fF
-outn wiring            272 fF           150.5 fF            143.4 fF
-outp to outn           22 fF            12.7 fF             12.7 fF
-=====================  ===============  ==================  =================
+====================  =============  ============  ============  =============
+Figure, fF            first drawing  inner buses   flipped       narrow lines
+====================  =============  ============  ============  =============
+outp, tt              455            359.1         352.5         345.7
+outn, tt                             364.8         357.3         349.7
+outp, ss_cold         458            361.9         355.3         348.5
+outp, ff_hot          452            355.6         349.0         342.2
+outp wiring           249            142.6         136.0         130.8
+outn wiring           272            150.5         143.4         137.2
+outp to outn          22             12.7          12.7          11.3
+====================  =============  ============  ============  =============
 
-The schematic gives 200 fF for the devices on outp. The rest is inherent to
-three rows of units: each slice row adds about 32 fF (its bus and nine
+The schematic gives 200 fF for the devices on outp. The rest comes from
+three rows of units: each slice row adds about 31 fF (its bus and nine
 lines), the triode row and the two trunks the remainder. 300 fF is not
 reached. Moving the out trunks 2 um further from the rows changed nothing
 (135.9 and 144.0 fF of wiring).
@@ -761,8 +765,8 @@ each unit.
   pairs, and its bias (the 1/0.15 switch with the 1/4 tail copy, the 4.9/0.15
   switch with the two 1.9/15 diodes). The four 1/16 NMOS mirrors of both units
   share one row under them.
-- The replica now starts just above C instead of level with the second slice
-  row, and its rows are 0.4 um apart, so the core stays at 154 279 um2.
+- The replica now starts just above C instead of level with the first slice
+  of OTA2, and its rows are 0.4 um apart, so the core stays at 154 279 um2.
 
 DRC and LVS passed at the first run.
 
@@ -775,36 +779,42 @@ apf_core with its layout key and drops the blocks that the core contains, so
 none of them is a sign-off. The bench still adds its own wire-load estimates
 on b and out.
 
-=============  =======  =======  =======  =======  =======  ========
-Figure         first    inner    24.32    replica  24.24    flipped
-               drawing  buses    um C              um C     slice
-=============  =======  =======  =======  =======  =======  ========
-f0_code0       0.446    0.449    0.478    0.478    0.481    0.481
-f0_code7       1.907    1.920    2.037    2.036    2.048    2.050
-code_near      3        3        2        2        2        2
-flat_db        0.542    0.333    0.539    0.532    0.531    0.514
-gain_10mhz_db  -0.542   -0.333   -0.539   -0.532   -0.531   -0.514
-noise_nv       69.9     69.7     75.4     75.3     75.4     75.4
-=============  =======  =======  =======  =======  =======  ========
+=======================  ========  ========  =========  ==========  ========
+Drawing                  f0_code0  f0_code7  code_near  flat_db     noise_nv
+=======================  ========  ========  =========  ==========  ========
+first drawing            0.446     1.907     3          0.542       69.9
+inner buses              0.449     1.920     3          0.333       69.7
+C of 24.32 um units      0.478     2.037     2          0.539       75.4
+split-source replica     0.478     2.036     2          0.532       75.3
+C of 24.24 um units      0.481     2.048     2          0.531       75.4
+top slice flipped        0.481     2.050     2          0.514       75.4
+narrow out lines         0.481     2.051     2          0.501       75.4
+narrow crossing lines    0.482     2.053     2          0.498       75.4
+=======================  ========  ========  =========  ==========  ========
 
-f0 is in MHz, flat_db and gain_10mhz_db in dB, noise_nv in nV/rtHz. The
-replica column has the split sources of the netlist above.
+f0 is in MHz, flat_db in dB and noise_nv in nV/rtHz. In every run the
+largest error is the loss at 10 MHz, so gain_10mhz_db is minus flat_db. The
+drawings from the split-source replica on have the replica of the netlist
+above.
 
-The flatness figure of the first two columns is that of code 3, which the
+The flatness figure of the first two rows is that of code 3, which the
 excess C on b had made the code nearest 1 MHz. Once C was right, code 2 took
 its place, and the larger R_M of code 2 puts the out pole lower: the loss at
-10 MHz is 0.51 dB at tt, against 0.22 dB on the schematic. Each fF taken off
-out is worth about 0.0025 dB there.
+10 MHz is 0.50 dB at tt, against 0.22 dB on the schematic. Each fF taken off
+out is worth about 0.0025 dB there, so the 0.5 dB limit is met at tt by
+2.5 mdB only.
 
-The same run at ff_hot (``--corner ff_hot``):
+The same run at ff_hot (``--corner ff_hot``), on the first and the last
+drawing:
 
 =============  =============  ===========
 Figure         first drawing  final
 =============  =============  ===========
-f0_code7       1.937 MHz      2.080 MHz
+f0_code0                      0.487 MHz
+f0_code7       1.937 MHz      2.084 MHz
 code_near      3              2
-flat_db        0.841 dB       0.732 dB
-gain_10mhz_db  -0.841 dB      -0.732 dB
+flat_db        0.841 dB       0.712 dB
+gain_10mhz_db  -0.841 dB      -0.712 dB
 gain_lf_db                    0.571 dB
 noise_nv                      87.8
 =============  =============  ===========

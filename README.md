@@ -173,7 +173,8 @@ and `layout/apf_core.py` places and wires them with straight metal:
   pair and the sources.
 - The rows from the foot are OTA1, the crossed slice of OTA2, a b slice, the
   triode row and the other b slice, upside down, so that the out trunks are
-  short. outp leaves every row on the left and outn on the right.
+  short. outp leaves every row on the left and outn on the right, and the
+  lines that carry or cross out are of minimum width.
 - The triode units of R3 and R4 alternate in one row, with the four columns
   of Rrep in its middle and the six gate inverters at its end.
 - C is a mirrored pair of 3 x 3 arrays of 24.24 um MIM units, under the
@@ -201,15 +202,15 @@ operating point, schematic figures in parentheses:
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | cap.cb_pf, C on bp | 11.69 (10.97) | 12.98 | 10.48 |
-| cap.cout_ff, C on outp | 352.5 (200) | 355.3 | 349.0 |
-| cap.coutn_ff, C on outn | 357.3 (200) | 360.1 | 353.8 |
+| cap.cout_ff, C on outp | 345.7 (200) | 348.5 | 342.2 |
+| cap.coutn_ff, C on outn | 349.7 (200) | 352.5 | 346.2 |
 
-The out node still carries 1.8 times its schematic load, above the 165 fF
+The out node still carries 1.7 times its schematic load, above the 165 fF
 that the out pole allows with the next stage, and the extracted core's
-flatness at the 1 MHz code is 0.51 dB at tt and 0.73 dB at ff_hot (see the
-design notes, "ac runs on the extracted core"). `signoff/apf.toml` still simulates the core's
-schematic, which lacks the 0.8 pF that extraction adds on b, so f0 at code 0
-reads 0.521 MHz there against 0.481 MHz on the extracted core (see
-`signoff/pending`).
+flatness at the 1 MHz code is 0.498 dB at tt and 0.712 dB at ff_hot (see the
+design notes, "ac runs on the extracted core"). `signoff/apf.toml` still
+simulates the core's schematic, which lacks the 0.8 pF that extraction adds
+on b, so f0 at code 0 reads 0.521 MHz there against 0.482 MHz on the
+extracted core (see `signoff/pending`).
 
 ![core layout](doc/layout.png)
