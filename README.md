@@ -201,7 +201,7 @@ operating point, schematic figures in parentheses:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cap.cb_pf, C on bp | 11.69 (10.97) | 12.98 | 10.48 |
+| cap.cb_pf, C on bp | 11.68 (10.97) | 12.97 | 10.47 |
 | cap.cout_ff, C on outp | 345.7 (200) | 348.5 | 342.2 |
 | cap.coutn_ff, C on outn | 349.7 (200) | 352.5 | 346.2 |
 
