@@ -24,8 +24,12 @@ DEVICES = {
     "apf_triode": ("nfet_01v8_lvt", f"w 0.84 l 3 {RING}"),
     "apf_drivep": ("pfet_01v8", "w 0.42 l 0.15 viagl 100"),
     "apf_driven": ("nfet_01v8", "w 0.42 l 0.15 viagl 100"),
-    "apf_repsource": ("pfet_01v8_lvt", f"w 0.84 l 6.8 {RING}"),
-    "apf_cap": ("cap_mim_m3_1", "w 25.17 l 25.17"),
+    "apf_trim": ("pfet_01v8_lvt", f"w 0.6 l 9.6 {RING}"),
+    "apf_fixsource": ("pfet_01v8_lvt", f"w 1.9 l 15 {RING}"),
+    "apf_fixswitch": ("pfet_01v8", "w 1 l 0.15 viagl 100"),
+    "apf_fixtail": ("pfet_01v8_lvt", f"w 1 l 4 {RING}"),
+    "apf_fixmirror": ("nfet_01v8", f"w 1 l 16 {RING}"),
+    "apf_cap": ("cap_mim_m3_1", "w 24.24 l 24.24"),
 }
 
 M1, VIA1 = (68, 20), (68, 44)
@@ -129,9 +133,12 @@ class Block:
             self.cell.add(gdstk.Reference(device.cell, (snap(x), snap(y))))
         return Placed(device, snap(x), snap(y), mirror)
 
-    def sub(self, block, x, y, mirror=False):
-        # mirror about the block's own vertical axis at x = 0, then move
-        if mirror:
+    def sub(self, block, x, y, mirror=False, flip=False):
+        # mirror about the block's own vertical axis at x = 0, or flip it
+        # upside down, then move
+        if flip:
+            self.cell.add(gdstk.Reference(block.cell, (snap(x), snap(y + block.height)), x_reflection=True))
+        elif mirror:
             self.cell.add(gdstk.Reference(block.cell, (snap(x + block.width), snap(y)),
                                           rotation=3.141592653589793, x_reflection=True))
         else:
@@ -177,6 +184,7 @@ class Block:
 
 W2 = 0.26  # second-metal wires
 W3 = 0.37  # third-metal wires
+W_LINE = 0.14  # lines that carry or cross out, minimum width
 
 # UNIT CELL
 # Rows from the bottom: the four Rs, the four mirrors, the pair in wells of
@@ -237,7 +245,7 @@ def unit_cell(library, dev):
     m2 = block.place(pair, u - x_m1, y_pair)
     for x in (x_d1, x_d2):
         block.via1(x, y_pair - 1.0)
-        block.vwire(M2, x, y_gate, y_pair - 1.0, W2)
+        block.vwire(M2, x, y_gate, y_pair - 1.0, W_LINE)
     tail_y = y_pair
     block.hwire(M1, tail_y, m1.term("r")[0], m2.term("l")[2], 0.32)
     ring = m1.term("bt")
@@ -277,7 +285,7 @@ def unit_cell(library, dev):
     block.via1(x_tail, y_top - 1.5)
     block.via1(x_tail, tail_y)
     block.via1(x_tail, ring[1] + 0.115)
-    block.vwire(M2, x_tail, tail_y, y_top - 1.5, W2)
+    block.vwire(M2, x_tail, tail_y, y_top - 1.5, W_LINE)
 
     # ss from SWS to both sources, on third metal over the tail wire
     x_ss = m7.term("l")[0] - 0.14
@@ -289,16 +297,16 @@ def unit_cell(library, dev):
     block.via1(x_sws, y_top - 1.5)
     block.vwire(M2, x_sws, ss_y, y_top - 1.5, W2)
 
-    # outputs: mirror drain and source drain on one line, moved to the cell
-    # edge under the switches
-    y_jog = (band[0] + band[1]) / 2
-    ports = {"outp": 0.45, "outn": u - 0.45}
-    for x, edge in ((x_outp, ports["outp"]), (x_outn, ports["outn"])):
+    # outputs: mirror drain and source drain on one short line, each onto its
+    # own row bus inside the cell, outp under the pair and outn above it
+    y_outp = snap((mirror.terms["bt"][3] + y_mirror + pair.terms["bb"][1] + y_pair) / 2)
+    y_outn = snap((pair.terms["bt"][3] + y_pair + source.terms["bb"][1] + y_source) / 2)
+    for x, y in ((x_outp, y_outp), (x_outn, y_outn)):
         block.via1(x, y_mirror)
         block.via1(x, y_source)
-        block.vwire(M2, x, y_mirror, y_jog + W2 / 2, W2)
-        block.hwire(M2, y_jog, x, edge, W2)
-        block.vwire(M2, edge, y_jog - W2 / 2, top, W2)
+        block.vwire(M2, x, y_mirror, y_source, W_LINE)
+        block.via2(x, y)
+    ports = {}
 
     # ports that climb to the channel
     ports["inp"] = m1.at("gt")[0]
@@ -310,10 +318,12 @@ def unit_cell(library, dev):
     for name, device in (("inp", m1), ("inn", m2), ("cmc", m8), ("vtail", mt), ("enbl", swt), ("enbr", sws)):
         y = device.at("gt")[1] + 0.045
         block.via1(ports[name], y)
-        block.vwire(M2, ports[name], y, top, W2)
+        block.vwire(M2, ports[name], y, top, W_LINE if name in ("inp", "inn") else W2)
 
     block.top = top
     block.ports = ports
+    block.out_y = {"outp": y_outp, "outn": y_outn}
+    block.out_x = {"outp": x_outp, "outn": x_outn}
     block.geometry = {"y_rs": y_rs, "y_mirror": y_mirror, "y_pair": y_pair, "band": band, "rail": (rail[1], rail[3])}
     return block
 
@@ -324,9 +334,9 @@ def unit_cell(library, dev):
 # group's pairs share a centroid.
 SLICE_ORDER = [("enb2", False), ("enb2", False), ("enb1", False), ("vss", False), ("enb0", False),
                ("vss", True), ("enb1", True), ("enb2", True), ("enb2", True)]
-# outp and outn, and the two inputs, sit apart to keep their coupling out of
-# the differential load
-BUSES = ["outp", "ip", "vdd", "enb0", "enb1", "enb2", "vtail", "cmc", "vss", "in", "outn"]
+# the two inputs sit apart to keep their coupling out of the differential load
+BUSES = ["ip", "vdd", "enb0", "enb1", "enb2", "vtail", "cmc", "vss", "in"]
+W_OUT = 0.3  # out buses and trunks, minimum width
 BUS_PITCH = 0.8
 DUMMY_WIDTH = 4.6
 
@@ -388,7 +398,7 @@ def slice_row(library, dev, unit, dummy, name):
     block.height = unit.top + 0.6 + BUS_PITCH * len(BUSES)
     block.sub(dummy, 0, 0)
     block.sub(dummy, block.width - DUMMY_WIDTH, 0, mirror=True)
-    lines = {"outp": "outp", "outn": "outn", "inp": "ip", "inn": "in", "cmc": "cmc", "vtail": "vtail"}
+    lines = {"inp": "ip", "inn": "in", "cmc": "cmc", "vtail": "vtail"}
     for position, (enable, mirror) in enumerate(SLICE_ORDER):
         x0 = DUMMY_WIDTH + position * u
         block.sub(unit, x0, 0, mirror=mirror)
@@ -400,12 +410,23 @@ def slice_row(library, dev, unit, dummy, name):
             block.via2(xx, y)
     for bus in BUSES:
         block.hwire(M3, bus_y(unit, bus), 0.1, block.width - 0.1, W3)
+
+    # outp leaves the row on the left and outn on the right, each bus no
+    # longer than its vias need
+    for net, y in unit.out_y.items():
+        xs = [DUMMY_WIDTH + k * u + (u - unit.out_x[net] if mirror else unit.out_x[net])
+              for k, (_, mirror) in enumerate(SLICE_ORDER)]
+        if net == "outp":
+            block.hwire(M3, y, 0.1, max(xs) + 0.185, W_OUT)
+        else:
+            block.hwire(M3, y, min(xs) - 0.185, block.width - 0.1, W_OUT)
     return block
 
 
 def label_row(block, unit, names):
     for bus, net in names.items():
-        block.label(M3, 0.3, bus_y(unit, bus), net)
+        y = unit.out_y[bus] if bus in unit.out_y else bus_y(unit, bus)
+        block.label(M3, block.width - 0.3 if bus == "outn" else 0.3, y, net)
     block.label(M1, DUMMY_WIDTH / 2, 0.2, "vss")
     block.label(M1, DUMMY_WIDTH / 2, (unit.geometry["rail"][0] + unit.geometry["rail"][1]) / 2, "vdd")
 
@@ -495,10 +516,17 @@ class TriodeRow:
         lines.append((self.width - 0.3, 0.16, "vss"))
         for xx, y0, net in lines:
             y = self.bus_y(net)
-            block.vwire(M2, xx, y0, y + 0.185, W2)
+            block.vwire(M2, xx, y0, y + 0.185, W_LINE)
             block.via2(xx, y)
         for net in self.buses:
-            block.hwire(M3, self.bus_y(net), 0.1, self.width - 0.1, W3)
+            if net in ("outp", "outn"):
+                xs = [xx for xx, _, line in lines if line == net]
+                if net == "outp":
+                    block.hwire(M3, self.bus_y(net), 0.1, max(xs) + 0.185, W_OUT)
+                else:
+                    block.hwire(M3, self.bus_y(net), min(xs) - 0.185, self.width - 0.1, W_OUT)
+            elif not net.startswith("-"):
+                block.hwire(M3, self.bus_y(net), 0.1, self.width - 0.1, W3)
         self.height = self.bus_y(self.buses[-1]) + 0.6
 
     def bus_y(self, net):
@@ -519,7 +547,7 @@ def cap_array(library, dev):
     block = Block(library, "apf_cap_array")
     cap = dev["apf_cap"]
     px = cap.x1 - cap.x0
-    py = 26.1
+    py = cap.y1 - cap.y0 + 0.53
     top = cap.terms["top"]
     x0 = -cap.x0
     y0 = -cap.y0
@@ -547,10 +575,10 @@ def cap_array(library, dev):
 # time, each row with its channel above. The sizes of the arrays are set here
 # and in cells/apf_replica.spice alone.
 PAIR_SERIES, PAIR_STRINGS = 8, 8
-MIRROR_SERIES, MIRROR_STRINGS = 4, 4
+MIRROR_SERIES, MIRROR_STRINGS = 6, 6
 RS_SERIES, RS_STRINGS = 4, 4
 PAIR_ROW_UNITS = [0, 1, 1, 0, 0, 1, 1, 0]
-MIRROR_ROW_UNITS = [0, 1, 1, 0]
+MIRROR_ROW_UNITS = [0, 1, 1, 0, 0, 1]
 RS_PITCH = 2.3
 
 
@@ -645,59 +673,92 @@ def rs_row(library, rs, name, strings, series):
     return block
 
 
-def replica_body_row(library, dev):
-    """Switches, tails and output sources of both replica units, in one well at vdd."""
-    block = Block(library, "apf_replica_body")
-    switch, tail, source = dev["apf_switch"], dev["apf_tail"], dev["apf_repsource"]
+SWITCHES = ("apf_switch", "apf_fixswitch")
+
+
+def chain_row(library, dev, name, chains, well, taps=()):
+    """Devices on one centre line, each chain joined strip to strip on first metal.
+
+    A chain is a list of (device, left net, right net, gate net). A switch has
+    its left strip on its side ring, which is the rail. Consecutive devices of
+    one kind on one gate net share a gate bar.
+    """
+    block = Block(library, name)
     gap = 0.4
-    y = 0.8 - switch.y0
-    channel = Channel(block, y + switch.y1)
+    used = {item[0] for chain in chains for item in chain}
+    y = 0.8 - min(dev[n].y0 for n in used)
+    channel = Channel(block, y + max(dev[n].y1 for n in used))
     rail = (0.0, 0.3)
     x = 0.6
-    for u in range(2):
-        swt = block.place(switch, x - switch.x0, y)
-        x += switch.x1 - switch.x0 + gap
-        mt = block.place(tail, x - tail.x0, y)
-        x += tail.x1 - tail.x0 + gap
-        m8 = block.place(source, x - source.x0, y)
-        x += source.x1 - source.x0 + gap
-        sws = block.place(switch, x + switch.x1, y, mirror=True)
-        x += switch.x1 - switch.x0 + gap
-        m7 = block.place(source, x - source.x0, y)
-        x += source.x1 - source.x0 + gap + 0.6
-        block.hwire(M1, y, swt.term("bl")[0], swt.term("l")[2], 0.32)
-        block.hwire(M1, y, swt.term("r")[0], mt.term("l")[2], 0.32)
-        block.hwire(M1, y, sws.term("l")[0], sws.term("bl")[2], 0.32)
-        block.hwire(M1, y, m8.term("r")[0], sws.term("r")[2], 0.32)
-        for s in (swt, sws):
-            side = s.term("bl")
-            block.rect(M1, side[0], rail[0], side[2], side[3])
-            for pad in ("gt", "gb"):
-                block.box(M1, s.at(pad)[0], s.at(pad)[1] + (0.045 if pad == "gt" else -0.045), 0.16, 0.16)
-            block.via1(s.x, s.at("gt")[1] + 0.045)
-            channel.line(s.x, s.at("gt")[1] + 0.045, "vss")
-        for device in (mt, m8, m7):
-            band = device.term("bb")
-            block.rect(M1, device.x - 0.3, rail[0], device.x + 0.3, band[3])
-            block.via1(device.x, device.at("gt")[1] + 0.045)
-        channel.line(mt.x, mt.at("gt")[1] + 0.045, "vtail")
-        channel.line(m8.x, m8.at("gt")[1] + 0.045, "cmr")
-        channel.line(m7.x, m7.at("gt")[1] + 0.045, "cmr")
-        for device, side, net in ((mt, "r", f"tail{u}"), (m8, "l", "repp"), (m7, "l", f"ss{u}"),
-                                  (m7, "r", "repn")):
-            block.via1(*device.at(side))
-            channel.line(device.at(side)[0], device.at(side)[1], net)
-        xj = (m8.term("r")[2] + sws.term("r")[0]) / 2
-        block.via1(xj, y)
-        channel.line(xj, y, f"ss{u}")
+    for chain in chains:
+        placed = []
+        for device_name, left, right, gate in chain:
+            device = dev[device_name]
+            placed.append(block.place(device, x - device.x0, y))
+            x += device.x1 - device.x0 + gap
+        x += 0.6
+        for k, (item, d) in enumerate(zip(chain, placed)):
+            device_name, left, right, gate = item
+            if device_name in SWITCHES:
+                side = d.term("bl")
+                block.hwire(M1, y, side[0], d.term("l")[2], 0.32)
+                block.rect(M1, side[0], rail[0], side[2], side[3])
+                for pad in ("gt", "gb"):
+                    block.box(M1, d.at(pad)[0], d.at(pad)[1] + (0.045 if pad == "gt" else -0.045), 0.16, 0.16)
+            else:
+                band = d.term("bb")
+                block.rect(M1, d.x - 0.3, rail[0], d.x + 0.3, band[3])
+                if k == 0:
+                    block.via1(*d.at("l"))
+                    channel.line(d.at("l")[0], y, left)
+            if k + 1 < len(chain):
+                after = placed[k + 1]
+                block.hwire(M1, y, d.term("r")[0], after.term("l")[2], 0.32)
+                if right in taps:
+                    xj = (d.term("r")[2] + after.term("l")[0]) / 2
+                    block.via1(xj, y)
+                    channel.line(xj, y, right)
+            else:
+                block.via1(*d.at("r"))
+                channel.line(d.at("r")[0], y, right)
+            shared = k > 0 and chain[k - 1][0] == device_name and chain[k - 1][3] == gate
+            if shared:
+                g0, g1 = placed[k - 1].term("gt"), d.term("gt")
+                block.rect(M1, g0[0], g0[1], g1[2], g0[3])
+            else:
+                block.via1(d.x, d.at("gt")[1] + 0.045)
+                channel.line(d.x, d.at("gt")[1] + 0.045, gate)
     block.width = x
     block.rect(M1, 0.1, rail[0], x - 0.1, rail[1])
-    block.rect(NWELL, 0.6, y + switch.y0, x - 1.0, y + switch.y1)
+    if well:
+        block.rect(NWELL, 0.6, 0.3, x - 1.0, channel.top)
     block.via1(x - 0.4, 0.15)
-    channel.line(x - 0.4, 0.15, "vdd")
+    channel.line(x - 0.4, 0.15, "vdd" if well else "vss")
     block.height = channel.finish(block.width)
     block.channel = channel
     return block
+
+
+def replica_body_rows(library, dev):
+    """Switches, tail, split output sources and fixed-source bias of each unit, then the bias NMOS."""
+    rows = []
+    for u in range(2):
+        ss, vfix = f"ss{u}", f"vfix{u}"
+        chains = [
+            [("apf_switch", "vdd", f"st{u}", "vss"), ("apf_tail", f"st{u}", f"tail{u}", "vtail")],
+            [("apf_switch", "vdd", ss, "vss"), ("apf_trim", ss, "repp", "cmr")],
+            [("apf_fixsource", ss, f"f8{u}", vfix), ("apf_fixsource", f"f8{u}", "repp", vfix)],
+            [("apf_fixsource", "repn", f"f7{u}", vfix), ("apf_fixsource", f"f7{u}", ss, vfix),
+             ("apf_trim", ss, "repn", "cmr")],
+            [("apf_fixswitch", "vdd", f"sf{u}", "vss"), ("apf_fixtail", f"sf{u}", f"fn{u}", "vtail")],
+            [("apf_switch", "vdd", f"sd{u}", "vss"), ("apf_fixsource", f"sd{u}", f"fd{u}", vfix),
+             ("apf_fixsource", f"fd{u}", vfix, vfix)],
+        ]
+        rows.append(chain_row(library, dev, f"apf_replica_body{u}", chains, well=True, taps=(ss,)))
+    chains = [[("apf_fixmirror", "fn0", "vss", "fn0"), ("apf_fixmirror", "vss", "vfix0", "fn0")],
+              [("apf_fixmirror", "vfix1", "vss", "fn1"), ("apf_fixmirror", "vss", "fn1", "fn1")]]
+    rows.insert(0, chain_row(library, dev, "apf_replica_fixbias", chains, well=False, taps=("vss",)))
+    return rows
 
 
 def replica(library, dev):
@@ -726,14 +787,14 @@ def replica(library, dev):
         strings = [(f"tail{u}", f"d{n}{u}", "dvp" if n == "1" else "dvn") for n in names]
         rows.append(string_row(library, dev["apf_pair"], f"apf_replica_pair{k}", strings,
                                PAIR_SERIES, body=True, well=True))
-    rows.append(replica_body_row(library, dev))
+    rows += replica_body_rows(library, dev)
     y = 0.0
     drops = {}
     for row in rows:
         block.sub(row, 0, y)
         for net in row.channel.buses:
             drops.setdefault(net, []).append(y + row.channel.bus_y(net))
-        y += row.height + 1.0
+        y += row.height + 0.4
     block.height = y
     block.width = max(row.width for row in rows)
     block.drops = drops
@@ -746,6 +807,7 @@ def replica(library, dev):
 # trunks run up over the rows and drop onto the row buses; each trunk carries
 # its port's label at its top end.
 TRUNK_PITCH = 2.0
+FLIPPED = ("s1",)
 CORE_PITCH = 4.0  # wider over the slices, where the trunks run long side by side
 TRUNK_WIDTH = 0.5
 
@@ -762,13 +824,13 @@ def interleaved_columns():
     return columns
 
 
-def trunks(block, drops, order, x, top, low=None):
+def trunks(block, drops, order, x, top, low=None, width=TRUNK_WIDTH):
     """Fourth-metal trunks from the lowest drop to top, one a net."""
     placed = {}
     for net in order:
         ys = drops[net]
         bottom = low.get(net, min(ys)) if low else min(ys)
-        block.vwire(M4, x, bottom, top, TRUNK_WIDTH)
+        block.vwire(M4, x, bottom, top, width)
         for y in ys:
             block.via3(x, y)
         placed[net] = x
@@ -779,24 +841,42 @@ def trunks(block, drops, order, x, top, low=None):
 def core(library, dev, unit, row_cells, caps, rep):
     block = Block(library, "apf_core")
     drivers = [("enb0", "g31"), ("enb1", "g32"), ("enb2", "g34"), ("enb0", "g41"), ("enb1", "g42"), ("enb2", "g44")]
+    # empty tracks keep outp, m4 and outn apart in the triode channel
     triodes = TriodeRow(library, dev, "apf_triode_row", interleaved_columns(), drivers,
-                        order=["bp", "m3", "bn", "vc", "outp", "m4", "outn"])
-    y_triode = 0.0
-    block.sub(triodes.block, 0, y_triode)
-    y = triodes.height + 1.0
+                        order=["outp", "-0", "-1", "m4", "-2", "-3", "outn", "-4", "-5",
+                               "bp", "m3", "bn", "vc"])
+
+    # OTA1 at the foot, then the slices of OTA2 with the triode row under the
+    # top slice, which is upside down: its out buses then lie next to those
+    # of the slice below, and the out trunks are short
     rows = {}
-    for name in ("ota1", "s0", "s1", "s2"):
+    y = 0.0
+    for name in ("ota1", "s2", "s0", "triode", "s1"):
         rows[name] = y
-        block.sub(row_cells, 0, y)
-        y += row_cells.height
+        if name == "triode":
+            block.sub(triodes.block, 0, y)
+            y += triodes.height + 1.0
+        else:
+            block.sub(row_cells, 0, y, flip=name in FLIPPED)
+            y += row_cells.height
+    y_triode = rows["triode"]
+
+    def at(name, y_local):
+        if name in FLIPPED:
+            return rows[name] + row_cells.height - y_local
+        return rows[name] + y_local
+
+    # out trunks outside the rows, outp on the left and outn on the right
+    right = max(row_cells.width, triodes.width)
+    x_out = {"outp": -1.5, "outn": right + 2.0}
 
     # C under the replica, which sits beside OTA2
-    x_caps = max(row_cells.width, triodes.width) + 3.0
+    x_caps = right + 8.0
     block.sub(caps, x_caps, 0)
     block.sub(caps, x_caps + caps.width + 1.0, 0, mirror=True)
     block.rect(M3, x_caps + caps.width - 0.5, caps.plate[0], x_caps + caps.width + 1.5, caps.plate[1])
     x_rep = x_caps
-    y_rep = max(rows["s0"], caps.height + 3.0)
+    y_rep = caps.height + 3.0
     block.sub(rep, x_rep, y_rep)
     height = max(y, y_rep + rep.height)
     straps = ["vdd", "vss", "vtail", "repp", "repn"]
@@ -814,23 +894,33 @@ def core(library, dev, unit, row_cells, caps, rep):
     for name, nets in slices.items():
         for bus in BUSES:
             net = nets.get(bus, bus)
-            drops.setdefault(net, []).append(rows[name] + bus_y(unit, bus))
+            drops.setdefault(net, []).append(at(name, bus_y(unit, bus)))
+        for bus, y_bus in unit.out_y.items():
+            drops.setdefault(nets[bus], []).append(at(name, y_bus))
     for bus in triodes.buses:
-        if (bus.startswith("g") and bus[1] in "34") or bus == "mr":
+        if (bus.startswith("g") and bus[1] in "34") or bus == "mr" or bus.startswith("-"):
             continue
         drops.setdefault(bus, []).append(y_triode + triodes.bus_y(bus))
-    order = ["vss", "outp", "vdd", "outn", "vc", "inp", "enb0", "inn", "enb1", "m3", "enb2", "m4",
+
+    # out buses reach their trunks beyond the row ends
+    for net, x in x_out.items():
+        for y_bus in drops[net]:
+            end = 0.3 if x < 0 else min(row_cells.width, triodes.width) - 0.5
+            block.hwire(M3, y_bus, x - 0.15, end, W_OUT)
+        trunks(block, drops, [net], x, max(drops[net]) + 1.0, width=W_OUT)
+
+    order = ["vss", "vdd", "vc", "inp", "enb0", "inn", "enb1", "m3", "enb2", "m4",
              "vtail", "cmb", "repp", "cmo", "repn"]
-    low = {}
-    top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn"]}
-    placed = {}
+    y_plate = rows["ota1"] + 20.0
+    low = {"vss": y_plate - 0.6}
+    top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn", "outp", "outn"]}
+    placed = dict(x_out)
     x = 7.0
     for net in order:
         placed.update(trunks(block, drops, [net], x, top[net], low))
         x += CORE_PITCH
 
     # the plates reach the vss trunk on third metal under OTA1's Rs
-    y_plate = rows["ota1"] + 20.0
     block.rect(M3, placed["vss"] - 0.5, y_plate - 0.5, x_caps + 1.0, y_plate + 0.5)
     block.via3(placed["vss"], y_plate)
 
