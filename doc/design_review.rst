@@ -148,10 +148,11 @@ under mismatch, low costs margin only.
      - The servo's comparison error dominates mismatch: rep/(2 dv) off by
        -9.0 to +6.5 % (sigma 4.0 %), 15 of the 17 % sigma of \|H(100 kHz)\|
      - medium
-     - Two pairs comparing like nodes on their own tails with 4000 um2 inputs
-       gave 0.44 % sigma on a block bench, but with the whole circuit they
-       broke power-up settling (32 to 35 us); not in the cells yet. The
-       cells keep the first servo
+     - Two pairs comparing like nodes on their own tails with 4000 um2
+       inputs, in the cells with power-up holds: comparison error 0.54 %
+       sigma over the 30 samples. flatness_mismatch went from 16 to 7 of 30
+       above 0.8 dB (worst 1.10 dB); what is left is a common error of e from
+       the replica's offset (design notes, "Mismatch with the new loops")
      - ``make review`` mismatch run (comparison error of each sample);
        flatness_mismatch in CI. Pending
    * - M2
@@ -159,8 +160,9 @@ under mismatch, low costs margin only.
        +142 mV, flat_db 12.1 dB)
      - medium
      - CM loops with the fixed part copied from vtail and the trim centred
-       on the mirror node covered every sample and the sf/fs skew on a block
-       bench, but slowed power-up; not in the cells yet
+       on the mirror node, in the cells; no sample runs out of trim (CM
+       offsets 0.42 to 0.60 mV sigma). Power-up at ss_cold takes 28.1 us
+       (settling pending)
      - ``make review`` mismatch run (integrator nodes); flatness_mismatch in
        CI. Pending
    * - M3
@@ -168,15 +170,14 @@ under mismatch, low costs margin only.
        0.56 dB at two crossings
      - medium
      - A V-to-I from vcm makes dv a poly ratio times vcm (39.5 to 39.65 mV at
-       the three corners); it belongs to the new servo and is not in the cells
-       yet
-     - ``make crossings``; ac.flat_db. Open
+       the three corners), in the cells
+     - ``make crossings`` (not rerun on these cells); ac.flat_db. Open
    * - M4
      - CM loops fail at a skewed process: at fs out and rep 248 and 207 mV
        below vcm; at sf the out CM slews for over 35 us
      - high
-     - As M2; not in the cells yet
-     - ``make crossings`` at sf and fs. Open
+     - As M2, in the cells
+     - ``make crossings`` at sf and fs, not rerun on these cells. Open
    * - M5
      - Noise 103 nV/rtHz at tt, 121 at ff_hot, with the undegenerated mirrors
        at 61 % of the output noise
@@ -201,8 +202,8 @@ under mismatch, low costs margin only.
    * - R2
      - One tail shared by four inputs compares with a ratio
      - medium
-     - Two pairs on their own tails (as M1); not in the cells yet
-     - ``make review`` mismatch run. Open
+     - Two pairs on their own tails (as M1), in the cells
+     - ``make review`` mismatch run; flatness_mismatch in CI
    * - R3
      - The chord compression's sign and spread; THD at ss_cold
      - low
@@ -246,8 +247,8 @@ under mismatch, low costs margin only.
      - Reference branches added by the change (fixed-sink copies, vref, the
        replica's fixed-part bias) may take the supply at code 7 over 300 uA
      - high
-     - Switch vref off after its hold; share and scale the reference
-       branches
+     - No change: the tran bench gives 284.7 uA at code 7, tt, on the
+       schematic with every branch of the change
      - tran.idd_ua at tt in CI
    * - A4
      - At power-up the holds move the charge of the servo and sense gates
