@@ -17,7 +17,7 @@ typical: build/typical/spec/table.md
 	@cat $<
 	@! grep -q "not measured" $< || { echo "make: a bench left a row without a figure, see build/typical.log"; exit 1; }
 
-build/typical/spec/table.md: cells/*.spice $(BENCHES:%=benches/%.sp) benches/*.py
+build/typical/spec/table.md: cells/*.spice $(BENCHES:%=benches/%.sp) benches/*.py build/layout/apf_core.gds
 	@mkdir -p build
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j 3 --out build/typical > build/typical.log 2>&1 || true
 	@test -f $@ || { cat build/typical.log; exit 1; }

@@ -26,9 +26,7 @@ Rc2 c2s code2 1k
 .include ../cells/apf_top.spice
 XDUT vdd 0 vcm iref code0 code1 code2 inp inn outp outn apf_top
 
-* WIRE LOAD ESTIMATES
-Cwbp xdut.bp 0 30f
-Cwbn xdut.bn 0 30f
+* WIRES BETWEEN BLOCKS, ESTIMATED
 Cwop outp 0 20f
 Cwon outn 0 20f
 Cwvc xdut.vc 0 50f
