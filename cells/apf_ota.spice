@@ -43,6 +43,19 @@ XM2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.
 XB vdd vss d1 d2 tail outp outn cmc vtail enb apf_ota_body
 .ends
 
+* LAGGED UNIT
+* The same unit with 8 fF of MIM across the mirror diodes, the kit's smallest
+* MIM. It delays the b path (OTA1 and OTA2's two b slices) against the direct
+* slice by about the lag that the out pole and the direct slice's own mirrors
+* add at 10 MHz, which holds the gain there up. The direct slice stays plain,
+* since the same lag in every unit cancels.
+.subckt apf_ota_unit_lag vdd vss inp inn outp outn cmc vtail enb
+XM1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XM2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XB vdd vss d1 d2 tail outp outn cmc vtail enb apf_ota_body
+XCD d1 d2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends
+
 * SLICE
 * Groups of weight 2 (always on), 1, 2 and 4 units. enb0..enb2 are active
 * low: a group conducts while its enb is at vss.
@@ -62,14 +75,31 @@ XU7 vdd vss inp inn outp outn cmc vtail enb2 apf_ota_unit
 XU8 vdd vss inp inn outp outn cmc vtail enb2 apf_ota_unit
 .ends
 
+* LAGGED SLICE
+.subckt apf_ota_slice_lag vdd vss inp inn outp outn cmc vtail enb0 enb1 enb2
+* weight 2, always on
+XU0 vdd vss inp inn outp outn cmc vtail vss apf_ota_unit_lag
+XU1 vdd vss inp inn outp outn cmc vtail vss apf_ota_unit_lag
+* weight 1
+XU2 vdd vss inp inn outp outn cmc vtail enb0 apf_ota_unit_lag
+* weight 2
+XU3 vdd vss inp inn outp outn cmc vtail enb1 apf_ota_unit_lag
+XU4 vdd vss inp inn outp outn cmc vtail enb1 apf_ota_unit_lag
+* weight 4
+XU5 vdd vss inp inn outp outn cmc vtail enb2 apf_ota_unit_lag
+XU6 vdd vss inp inn outp outn cmc vtail enb2 apf_ota_unit_lag
+XU7 vdd vss inp inn outp outn cmc vtail enb2 apf_ota_unit_lag
+XU8 vdd vss inp inn outp outn cmc vtail enb2 apf_ota_unit_lag
+.ends
+
 * OTA1: one slice on the input, drives R3 and C
 .subckt apf_ota1 vdd vss inp inn outp outn cmc vtail enb0 enb1 enb2
-XS0 vdd vss inp inn outp outn cmc vtail enb0 enb1 enb2 apf_ota_slice
+XS0 vdd vss inp inn outp outn cmc vtail enb0 enb1 enb2 apf_ota_slice_lag
 .ends
 
 * OTA2: two slices on b and one slice on the input with its leads crossed
 .subckt apf_ota3 vdd vss inp inn hp hn outp outn cmc vtail enb0 enb1 enb2
-XS0 vdd vss hp hn outp outn cmc vtail enb0 enb1 enb2 apf_ota_slice
-XS1 vdd vss hp hn outp outn cmc vtail enb0 enb1 enb2 apf_ota_slice
+XS0 vdd vss hp hn outp outn cmc vtail enb0 enb1 enb2 apf_ota_slice_lag
+XS1 vdd vss hp hn outp outn cmc vtail enb0 enb1 enb2 apf_ota_slice_lag
 XS2 vdd vss inn inp outp outn cmc vtail enb0 enb1 enb2 apf_ota_slice
 .ends
