@@ -44,16 +44,16 @@ XB vdd vss d1 d2 tail outp outn cmc vtail enb apf_ota_body
 .ends
 
 * LAGGED UNIT
-* The same unit with 8 fF of MIM across the mirror diodes, the kit's smallest
-* MIM. It delays the b path (OTA1 and OTA2's two b slices) against the direct
-* slice by about the lag that the out pole and the direct slice's own mirrors
-* add at 10 MHz, which holds the gain there up. The direct slice stays plain,
-* since the same lag in every unit cancels.
+* The same unit with MIM from each mirror diode node to vss. It delays the b
+* path (OTA1 and OTA2's two b slices) against the direct slice by about the
+* lag that the out pole adds at 10 MHz, which holds the gain there up. The
+* direct slice stays plain, since the same lag in every unit cancels.
 .subckt apf_ota_unit_lag vdd vss inp inn outp outn cmc vtail enb
 XM1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XM2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XB vdd vss d1 d2 tail outp outn cmc vtail enb apf_ota_body
-XCD d1 d2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCD1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=3
+XCD2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=3
 .ends
 
 * SLICE
