@@ -30,6 +30,7 @@ DEVICES = {
     "apf_fixtail": ("pfet_01v8_lvt", f"w 1 l 4 {RING}"),
     "apf_fixmirror": ("nfet_01v8", f"w 1 l 16 {RING}"),
     "apf_cap": ("cap_mim_m3_1", "w 24.24 l 24.24"),
+    "apf_lag": ("cap_mim_m3_1", "w 2 l 3"),
 }
 
 M1, VIA1 = (68, 20), (68, 44)
@@ -60,6 +61,10 @@ def draw_device(name):
     return gds
 
 
+def generator_of(name):
+    return DEVICES[name][0]
+
+
 def snap(value):
     return round(value / 0.005) * 0.005
 
@@ -76,7 +81,7 @@ class Device:
         metal = [p for p in self.cell.polygons if (p.layer, p.datatype) == M1]
         boxes = [p.bounding_box() for p in gdstk.boolean(metal, [], "or")]
         boxes = [(a[0], a[1], b[0], b[1]) for a, b in boxes]
-        if name == "apf_cap":
+        if generator_of(name) == "cap_mim_m3_1":
             plates = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == M4]
             plates = sorted(((a[0], a[1], b[0], b[1]) for a, b in plates), key=lambda r: r[0])
             self.terms["top"], self.terms["bottom"] = plates
@@ -324,7 +329,46 @@ def unit_cell(library, dev):
     block.ports = ports
     block.out_y = {"outp": y_outp, "outn": y_outn}
     block.out_x = {"outp": x_outp, "outn": x_outn}
-    block.geometry = {"y_rs": y_rs, "y_mirror": y_mirror, "y_pair": y_pair, "band": band, "rail": (rail[1], rail[3])}
+    block.geometry = {"y_rs": y_rs, "y_mirror": y_mirror, "y_pair": y_pair, "band": band, "rail": (rail[1], rail[3]),
+                      "x_d1": x_d1, "y_gate": y_gate}
+    return block
+
+
+# LAGGED UNIT
+# The unit with a MIM from each mirror diode node to vss, over the top of its
+# Rs. Each top plate lies under its own d line and climbs on fourth metal to
+# it, so d1 and d2 see the same wiring. The bottom plates run down on third
+# metal to the vss rail at the foot of the cell. Fourth metal of the plates
+# blocks the trunks over the unit except in the lane about its centre.
+LAG_TOP = 82.0  # below the Rs terminals and their vias
+
+
+def lagged_unit(library, dev, unit):
+    block = Block(library, "apf_unit_lag")
+    for key in ("width", "top", "ports", "out_y", "out_x", "geometry"):
+        setattr(block, key, getattr(unit, key))
+    block.sub(unit, 0, 0)
+    cap = dev["apf_lag"]
+    u = unit.width
+    plate = cap.terms["top"]
+    offset = (plate[0] + plate[2]) / 2
+    y = LAG_TOP - cap.y1
+    y_gate = unit.geometry["y_gate"]
+    keepout = []
+    for x_d, mirror in ((unit.geometry["x_d1"], True), (u - unit.geometry["x_d1"], False)):
+        x = x_d + offset if mirror else x_d - offset
+        placed = block.place(cap, x, y, mirror=mirror)
+        block.rect(M4, x_d - 0.3, placed.term("top")[3] - 0.1, x_d + 0.3, y_gate + 0.19)
+        block.via2(x_d, y_gate)
+        block.via3(x_d, y_gate)
+        block.box(M3, x_d, y_gate, 0.35, 0.19)
+        block.vwire(M3, x_d, 0.05, y + cap.y0 + 0.1, 0.5)
+        block.via1(x_d, 0.235)
+        block.via2(x_d, 0.235)
+        strip = placed.term("bottom")
+        top = placed.term("top")
+        keepout.append((min(strip[0], top[0]), max(strip[2], top[2])))
+    block.keepout = sorted(keepout)
     return block
 
 
@@ -808,6 +852,7 @@ def replica(library, dev):
 # its port's label at its top end.
 TRUNK_PITCH = 2.0
 FLIPPED = ("s1",)
+LAGGED = ("ota1", "s0", "s1")
 CORE_PITCH = 4.0  # wider over the slices, where the trunks run long side by side
 TRUNK_WIDTH = 0.5
 
@@ -838,7 +883,26 @@ def trunks(block, drops, order, x, top, low=None, width=TRUNK_WIDTH):
     return placed
 
 
-def core(library, dev, unit, row_cells, caps, rep):
+def trunk_slots(unit, lagged):
+    """Trunk places clear of the lag capacitors: one over the left dummy column, then two a unit."""
+    slots = [DUMMY_WIDTH - 1.6]
+    for position in range(len(SLICE_ORDER)):
+        centre = DUMMY_WIDTH + (position + 0.5) * unit.width
+        slots += [centre - CORE_PITCH / 2, centre + CORE_PITCH / 2]
+    return slots
+
+
+def clear_of_lag(unit, lagged, x):
+    # a trunk's fourth metal must keep 0.3 um from the plates under it
+    half = TRUNK_WIDTH / 2 + 0.3
+    for position in range(len(SLICE_ORDER)):
+        x0 = DUMMY_WIDTH + position * unit.width
+        for left, right in lagged.keepout:
+            if x + half > x0 + left and x - half < x0 + right:
+                sys.exit(f"apf_core.py: the trunk at x = {x:.2f} crosses a lag capacitor")
+
+
+def core(library, dev, unit, row_cells, lag_row, lagged, caps, rep):
     block = Block(library, "apf_core")
     drivers = [("enb0", "g31"), ("enb1", "g32"), ("enb2", "g34"), ("enb0", "g41"), ("enb1", "g42"), ("enb2", "g44")]
     # empty tracks keep outp, m4 and outn apart in the triode channel
@@ -857,7 +921,7 @@ def core(library, dev, unit, row_cells, caps, rep):
             block.sub(triodes.block, 0, y)
             y += triodes.height + 1.0
         else:
-            block.sub(row_cells, 0, y, flip=name in FLIPPED)
+            block.sub(lag_row if name in LAGGED else row_cells, 0, y, flip=name in FLIPPED)
             y += row_cells.height
     y_triode = rows["triode"]
 
@@ -915,17 +979,21 @@ def core(library, dev, unit, row_cells, caps, rep):
     low = {"vss": y_plate - 0.6}
     top = {net: strap_y.get(net, max(drops[net]) + 1.0) for net in order + ["bp", "bn", "outp", "outn"]}
     placed = dict(x_out)
-    x = 7.0
-    for net in order:
+    x_b = {"bp": DUMMY_WIDTH + unit.width / 2}
+    x_b["bn"] = x_b["bp"] + caps.width + 1.0
+    slots = [x for x in trunk_slots(unit, lagged) if min(abs(x - b) for b in x_b.values()) > 2.5]
+    for net, x in zip(order, slots):
         placed.update(trunks(block, drops, [net], x, top[net], low))
-        x += CORE_PITCH
+    for x in list(placed.values()) + list(x_b.values()):
+        clear_of_lag(unit, lagged, x)
 
     # the plates reach the vss trunk on third metal under OTA1's Rs
     block.rect(M3, placed["vss"] - 0.5, y_plate - 0.5, x_caps + 1.0, y_plate + 0.5)
     block.via3(placed["vss"], y_plate)
 
     # the top plates reach their trunks on fifth metal, both straps of one length
-    for k, (net, x) in enumerate((("bp", 3.0), ("bn", 3.0 + caps.width + 1.0))):
+    for k, net in enumerate(("bp", "bn")):
+        x = x_b[net]
         low[net] = caps.bus[0] + 1.6 + 3.4 * k
         placed.update(trunks(block, drops, [net], x, top[net], {net: min(min(drops[net]), low[net] - 0.6)}))
         x_bus = x_caps + (0.5 + k) * caps.width + k * 1.0
@@ -963,9 +1031,12 @@ def main():
     dev = {name: Device(library, name) for name in DEVICES}
     unit = unit_cell(library, dev)
     dummy = dummy_column(library, dev, unit)
+    lagged = lagged_unit(library, dev, unit)
     row = slice_row(library, dev, unit, dummy, "apf_ota_slice")
-    label_row(row, unit, {"vss": "vss", "enb0": "enb0", "enb1": "enb1", "enb2": "enb2", "vtail": "vtail",
-                          "cmc": "cmc", "ip": "inp", "in": "inn", "outp": "outp", "outn": "outn"})
+    lag_row = slice_row(library, dev, lagged, dummy, "apf_ota_slice_lag")
+    for cells in (row, lag_row):
+        label_row(cells, unit, {"vss": "vss", "enb0": "enb0", "enb1": "enb1", "enb2": "enb2", "vtail": "vtail",
+                                "cmc": "cmc", "ip": "inp", "in": "inn", "outp": "outp", "outn": "outn"})
     trires = TriodeRow(library, dev, "apf_trires", [("p", "n", "mid", g) for g in GROUPS],
                        [("enb0", "g1"), ("enb1", "g2"), ("enb2", "g4")])
     for net in ("p", "n", "mid", "vc", "enb0", "enb1", "enb2"):
@@ -973,8 +1044,8 @@ def main():
     trires.block.label(M1, 1.0, 0.3, "vss")
     caps = cap_array(library, dev)
     rep = replica(library, dev)
-    top = core(library, dev, unit, row, caps, rep)
-    for cell in (row, trires.block, top):
+    top = core(library, dev, unit, row, lag_row, lagged, caps, rep)
+    for cell in (row, lag_row, trires.block, top):
         write(cell.cell)
 
 
