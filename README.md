@@ -186,9 +186,17 @@ and `layout/apf_core.py` places and wires them with straight metal:
   triode row and the other b slice, upside down, so that the out trunks are
   short. outp leaves every row on the left and outn on the right, and the
   lines that carry or cross out are of minimum width.
+- Every unit of OTA1 and of OTA2's two b slices carries two lag MIMs of
+  2 x 3 um, from d1 and d2 to vss, over the top of its Rs. Each top plate
+  climbs on fourth metal straight to its own d line, so d1 and d2 see the
+  same wiring, and the bottom plates run down on third metal to the vss rail
+  at the foot of the unit. These rows use the slice variant
+  apf_ota_slice_lag, and the direct slice keeps the plain apf_ota_slice.
+- The fourth-metal trunks run in the lanes that the lag MIMs leave: two over
+  the middle of each unit at 4 um pitch and one over the left dummy column.
 - The triode units of R3 and R4 alternate in one row, with the four columns
   of Rrep in its middle and the six gate inverters at its end.
-- C is a mirrored pair of 3 x 3 arrays of 24.24 um MIM units, under the
+- C is a mirrored pair of 3 x 3 arrays of 23.78 um MIM units, under the
   replica, sized on the extracted core for f0 at code 7.
 - The replica's pair, mirror and Rs arrays are rows of series strings beside
   OTA2, each row holding both arrays of a pair (or all four mirrors of a
@@ -198,14 +206,14 @@ and `layout/apf_core.py` places and wires them with straight metal:
 - Fourth-metal trunks tie the row buses together and carry the port labels;
   fifth-metal straps join the replica's trunks to the core's.
 
-`signoff run signoff/apf_core.toml` judges the drawn core, with the slice and
-apf_trires as cells of their own:
+`signoff run signoff/apf_core.toml` judges the drawn core, with both slice
+variants and apf_trires as cells of their own:
 
-| Check | apf_core | apf_ota_slice | apf_trires |
-|---|---|---|---|
-| DRC, KLayout deck and Magic's full rules | 0 errors | 0 errors | 0 errors |
-| LVS, netgen | match | match | match |
-| Area | 0.154 mm2 (budget 0.16 mm2) | 15 049 um2 | 902 um2 |
+| Check | apf_core | apf_ota_slice | apf_ota_slice_lag | apf_trires |
+|---|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 errors | 0 errors | 0 errors | 0 errors |
+| LVS, netgen | match | match | match | match |
+| Area | 0.154 mm2 (budget 0.16 mm2) | 15 049 um2 | 15 049 um2 | 902 um2 |
 
 The cap bench (`benches/core_cap.sp`) measures the extracted core at its
 operating point, schematic figures in parentheses:
