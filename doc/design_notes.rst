@@ -290,8 +290,9 @@ a decade of that run, so the first row reads a little below the bench's
 every unit, the direct slice included, gained only 0.09 dB at ff_hot. The lag
 moves with the mirror pole, so one Cd over-compensates at tt by about what it
 leaves at ff_hot; near 5 fF both corners sit under 0.3 dB on the schematic.
-Cd is not in the cells: it changes 27 of the 36 units of the drawn core, and
-the value must be chosen on the extracted out load.
+The cells now carry the lag as a MIM from each diode node to vss rather
+than across them, chosen on the extracted core (see "Lag MIMs in the b-path
+units").
 
 Servo, CM loops and replica sources
 ===================================
@@ -1062,3 +1063,119 @@ would shorten each out line from 11.6 to about 4.6 um, but the two out buses
 could then lie only 3 to 4 um apart or at the costlier places under the
 mirrors and over the vdd band, and a hand count of the extracted
 capacitances gave about 10 fF a side, with outp and outn about 3 % apart.
+
+Lag MIMs in the b-path units
+----------------------------
+
+Every unit of OTA1 and of OTA2's two b slices (27 units) carries a MIM of
+2 um by l from d1 to vss and another from d2 to vss (XCD1 and XCD2 of
+apf_ota_unit_lag). The direct slice keeps the plain unit, since a lag common
+to all three slices of OTA2 cancels.
+
+- The MIMs are placed over the top of the unit's Rs, just under the mirrors.
+  Each top plate lies under its own d line and climbs on fourth metal to a
+  via stack on it, so d1 and d2 see the same wiring, mirrored about the
+  unit's centre.
+- The bottom plates run down on third metal to the vss rail at the foot of
+  the unit. In OTA1 they cross the strap that joins C's plates to the vss
+  trunk, which is also vss.
+- The lagged rows use a second slice cell, apf_ota_slice_lag, of the same
+  size as apf_ota_slice, and ``signoff/apf_core.toml`` lists both.
+- The fourth metal of the plates would short the trunks that cross the
+  rows, so the trunks now run in the lanes between the MIMs: two at 4 um
+  pitch over the middle of each unit and one over the left dummy column. bp
+  sits over the middle of the first unit and bn one C array width and 1 um
+  further right, so the two fifth-metal straps to C keep one length. The
+  layout script stops if a trunk comes within 0.3 um of a plate.
+
+With the lag MIMs and the moved trunks, the cap bench on the extracted core
+reads 11.69 pF on bp and 347.1 fF on outp at tt, against 11.68 pF and
+345.7 fF before.
+
+Via stacks under the minimum third-metal area
+---------------------------------------------
+
+The first drawing of the lag MIMs failed DRC (m3.6 in KLayout, met3.6 in
+Magic) on the 54 via stacks from the top plates to the d lines: the third
+metal of a via2 and via3 pair covers only 0.14 um2.
+
+Fix: a 0.7 by 0.38 um third-metal pad on each stack.
+
+Lag length on the extracted core
+--------------------------------
+
+The length l of the lag MIMs was chosen on the whole circuit's ac bench with
+the extracted core (``signoff sim build/tmp/apf.toml ac --corner X --samples
+0 -j 1``, a copy of ``signoff/apf.toml`` that lists apf_core with its layout
+key, as in "ac runs on the extracted core"). Each l was a drawing of its own,
+with XCD1 and XCD2 of the same size. C is still of 24.24 um units. The bench's
+load is an apf_ota1 from the cells, which carried 2 x 3 um lag MIMs in every
+run. All figures are extracted:
+
+=====  =======  ========  ========  =========  =======  ==========  =============  ========
+l, um  Corner   f0_code0  f0_code7  code_near  flat_db  gain_lf_db  gain_10mhz_db  noise_nv
+=====  =======  ========  ========  =========  =======  ==========  =============  ========
+2      tt       0.481     2.000     2          0.389    +0.301      -0.174         74.1
+2      ss_cold  0.472     1.966     2          0.318    -0.000      -0.122         60.3
+2      ff_hot   0.483     2.042     2          0.512    -0.086      -0.512         89.8
+3      tt       0.480     1.973     2          0.476    +0.303      -0.086         73.6
+3      ss_cold  0.470     1.934     2          0.428    +0.001      -0.024         59.8
+3      ff_hot   0.482     2.019     2          0.437    -0.087      -0.437         89.4
+4      tt       0.478     1.946     2          0.564    +0.304      -0.006         73.2
+4      ss_cold  0.468     1.902     2          0.537    +0.003      +0.063         59.3
+4      ff_hot   0.480     1.997     2          0.366    -0.088      -0.366         89.0
+=====  =======  ========  ========  =========  =======  ==========  =============  ========
+
+f0 is in MHz, the gains and flat_db in dB and noise_nv in nV/rtHz. The runs
+are build/ac_lL_CORNER for each l and corner.
+
+- At ff_hot the worst point is still the loss at 10 MHz. It was 0.71 dB
+  in the last run without the lag and falls to 0.37 dB at l = 4.
+- At tt and ss_cold the lag lifts the middle of the band: the gain at code 2
+  peaks between 1.9 and 2.8 MHz, and at tt it sits on a gain at 100 kHz of
+  +0.30 dB that the lag does not change.
+- l = 3 gives the smallest worst case of the three corners, 0.476 dB at tt,
+  with noise_nv 89.4 at ff_hot, under its 90 nV/rtHz. l = 2 leaves 0.512 dB
+  at ff_hot and l = 4 reaches 0.564 dB at tt.
+
+We keep l = 3 um. The lag also lowers f0_code7 at tt from 2.053 MHz by 2.6,
+3.9 and 5.2 % at l = 2, 3 and 4, more than the schematic runs suggested.
+
+C resized for the lag
+---------------------
+
+f0 goes as 1 over the whole capacitance on b, so the C unit was cut from
+24.24 um to raise f0 by the 3.9 % that the lag took. The aim was f0_code7 at
+tt of 2.04 to 2.06 MHz with f0_code0 at most 0.49 MHz. All figures are
+extracted ac runs with l = 3 um, in build/ac_l3_CORNER for 24.24 um and
+build/ac_c2378_CORNER and build/ac_c2373_CORNER for the cut units:
+
+=========  =======  ========  ========  =========  =======  ==========  =============  ========
+C unit     Corner   f0_code0  f0_code7  code_near  flat_db  gain_lf_db  gain_10mhz_db  noise_nv
+=========  =======  ========  ========  =========  =======  ==========  =============  ========
+24.24 um   tt       0.480     1.973     2          0.476    +0.303      -0.086         73.6
+23.78 um   tt       0.497     2.036     2          0.490    +0.303      -0.068         74.2
+23.78 um   ss_cold  0.486     1.995     2          0.445    +0.001      -0.004         60.3
+23.78 um   ff_hot   0.498     2.084     2          0.421    -0.087      -0.421         90.1
+23.73 um   tt       0.499     2.043     2          0.492    +0.303      -0.066         74.3
+23.73 um   ss_cold  0.488     2.002     2          0.447    +0.001      -0.002         60.3
+23.73 um   ff_hot   0.500     2.091     2          0.419    -0.087      -0.419         90.2
+=========  =======  ========  ========  =========  =======  ==========  =============  ========
+
+The two aims cannot both be met by C. With the lag, f0_code7 over f0_code0
+is 4.11 at tt (4.26 without it), so f0_code7 of 2.04 MHz brings f0_code0 to
+0.496 MHz. Nor does any unit meet every corner's limit: f0_code7 at ss_cold
+needs a unit of 23.73 um or less to reach 2 MHz, and there ff_hot already
+gives f0_code0 of 0.5001 MHz. noise_nv at ff_hot rises as C falls and is
+over its 90 nV/rtHz at both sizes (89.4 with 24.24 um units).
+
+We keep 23.78 um, which leaves f0_code7 at tt 4 kHz under the band and
+misses two limits on the extracted core by a small margin: f0_code7 at
+ss_cold (1.995 MHz, at least 2) and noise_nv at ff_hot (90.1 nV/rtHz, at
+most 90). A shorter lag MIM (l = 2) would lower the f0 shift, but it leaves
+0.51 dB at ff_hot. These misses are not yet resolved.
+
+With 23.78 um units, C holds 10.34 pF of MIM a side, and the cap bench reads
+11.27 pF on bp at tt (12.51 at ss_cold, 10.10 at ff_hot). The b_cap and
+b_cap_n rows of ``signoff/apf_core.toml`` follow, at 9.85 to 13.0 pF. The
+schematic and the stab bench's copy of C list nine units of 23.78 um a side.

@@ -213,23 +213,24 @@ variants and apf_trires as cells of their own:
 |---|---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors | 0 errors | 0 errors | 0 errors |
 | LVS, netgen | match | match | match | match |
-| Area | 0.154 mm2 (budget 0.16 mm2) | 15 049 um2 | 15 049 um2 | 902 um2 |
+| Area | 0.153 mm2 (budget 0.16 mm2) | 15 049 um2 | 15 049 um2 | 902 um2 |
 
 The cap bench (`benches/core_cap.sp`) measures the extracted core at its
 operating point, schematic figures in parentheses:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cap.cb_pf, C on bp | 11.68 (10.97) | 12.97 | 10.47 |
-| cap.cout_ff, C on outp | 345.7 (200) | 348.5 | 342.2 |
-| cap.coutn_ff, C on outn | 349.7 (200) | 352.5 | 346.2 |
+| cap.cb_pf, C on bp | 11.27 | 12.51 | 10.10 |
+| cap.cout_ff, C on outp | 347.1 (200) | 349.9 | 343.6 |
+| cap.coutn_ff, C on outn | 350.6 (200) | 353.4 | 347.1 |
 
 The out node still carries 1.7 times its schematic load, above the 165 fF
-that the out pole allows with the next stage, and the extracted core's
-flatness at the 1 MHz code is 0.498 dB at tt and 0.712 dB at ff_hot (see the
-design notes, "ac runs on the extracted core"). `signoff/apf.toml` still
+that the out pole allows with the next stage. The lag MIMs in the b path
+hold the gain at 10 MHz up against it, and the extracted core's flatness at
+the 1 MHz code is 0.490 dB at tt (see the design notes, "Lag length on the
+extracted core" and "C resized for the lag"). `signoff/apf.toml` still
 simulates the core's schematic, which lacks the 0.8 pF that extraction adds
-on b, so f0 at code 0 reads 0.521 MHz there against 0.482 MHz on the
-extracted core (see `signoff/pending`).
+on b, so its f0 figures read higher than those of the extracted core (see
+`signoff/pending`).
 
 ![core layout](doc/layout.png)
