@@ -32,24 +32,24 @@ XAMP vdd 0 vcm repp repn s2p s2n vc_a vtail hold holdb holdbn vref apf_servo_amp
 XSTART vdd 0 vcm vtail hold holdb holdbn vref apf_servo_start
 XOTA1 vdd 0 inp inn bp bn cmb_b vtail enb0 enb1 enb2 apf_ota1
 XR3 bp bn m3 vc 0 enb0 enb1 enb2 apf_trires
-XCP1 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCP2 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCP3 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCP4 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCP5 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCP6 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCP7 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCP8 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCP9 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN1 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN2 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN3 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN4 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN5 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN6 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN7 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN8 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
-XCN9 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.78 l=23.78
+XCP1 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCP2 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCP3 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCP4 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCP5 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCP6 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCP7 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCP8 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCP9 bp 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN1 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN2 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN3 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN4 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN5 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN6 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN7 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN8 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
+XCN9 bn 0 sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95
 XCMB vdd 0 m3 vcm cmb_a vtail hold apf_cmfb_b
 XOTA2 vdd 0 inp inn bp bn outp outn cmo_b vtail enb0 enb1 enb2 apf_ota3
 XR4 outp outn m4 vc 0 enb0 enb1 enb2 apf_trires

@@ -29,7 +29,7 @@ DEVICES = {
     "apf_fixswitch": ("pfet_01v8", "w 1 l 0.15 viagl 100"),
     "apf_fixtail": ("pfet_01v8_lvt", f"w 1 l 4 {RING}"),
     "apf_fixmirror": ("nfet_01v8", f"w 1 l 16 {RING}"),
-    "apf_cap": ("cap_mim_m3_1", "w 23.78 l 23.78"),
+    "apf_cap": ("cap_mim_m3_1", "w 23.95 l 23.95"),
     "apf_lag": ("cap_mim_m3_1", "w 2 l 3"),
 }
 

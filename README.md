@@ -196,7 +196,7 @@ and `layout/apf_core.py` places and wires them with straight metal:
   the middle of each unit at 4 um pitch and one over the left dummy column.
 - The triode units of R3 and R4 alternate in one row, with the four columns
   of Rrep in its middle and the six gate inverters at its end.
-- C is a mirrored pair of 3 x 3 arrays of 23.78 um MIM units, under the
+- C is a mirrored pair of 3 x 3 arrays of 23.95 um MIM units, under the
   replica, sized on the extracted core for f0 at code 7.
 - The replica's pair, mirror and Rs arrays are rows of series strings beside
   OTA2, each row holding both arrays of a pair (or all four mirrors of a
