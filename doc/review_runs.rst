@@ -9,6 +9,13 @@ load estimates and the nodeset on VC). Every figure below is from the schematic
 with the kit models, and the tables are the output of ``review/tables.py`` from
 one run of ``make review``.
 
+These tables were made on the cells of commit efd2a60, with the first servo
+and CM loops and the core on the schematic; the pole table on those of commit
+41cdd12, whose OTA and triode cells it depends on. ``make review`` has not been
+run again on the present cells (new servo and CM loops, lag capacitors, C of
+23.95 um units); the mismatch figures of the present cells are in the design
+notes ("Mismatch with the new loops") and in the sign-off run.
+
 ``make review`` runs these commands from the project root and writes the tables
 to ``build/review/tables.rst``:
 

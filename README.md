@@ -3,11 +3,13 @@
 apf is a fully differential MOS-C all-pass for the low-IF image-reject path of
 a sub-GHz receiver. Its response is H(s) = (1 - s R_M C)/(1 + s R_M C), so the
 magnitude is flat and the phase passes -90 deg at f0 = 1/(2 pi R_M C). A 3-bit
-code sets f0 from 0.48 to 2.09 MHz in steps of 0.23 MHz. The response stays
+code sets f0 from 0.49 to 2.02 MHz in steps of about 0.22 MHz (extracted
+core, tt). The response stays
 flat only while g R_M = 1 in every path (G R_M = 2 for the whole OTA), and a
 replica servo holds that ratio: it sets the gate voltage VC of every
 nfet_01v8_lvt triode resistor so that a replica OTA driving a replica triode
-resistor shows a gain of exactly 2(1 + c) against a res_high_po string.
+resistor shows a gain of exactly 2(1 - c) against a res_high_po string, c
+being the replica pair's chord compression at the string voltage.
 
 The circuit is hand-written SPICE on the SKY130 kit, sized from gm/ID tables
 that `make gmid` builds from ngspice sweeps (`doc/gmid/`).
@@ -19,7 +21,7 @@ that `make gmid` builds from ngspice sweeps (`doc/gmid/`).
    |      |                                                       |
  +-v------v-----+ vtail, enb[2:0]       +--------------------------v--+
  |   apf_bias   |-----------------+     |  apf_servo                  |
- | iref mirror, |                 |     |  string: dv and 2(1+c) dv   |
+ | iref mirror, |                 |     |  string: dv and 2(1-c) dv   |
  | code buffers |                 |     |  two-stage Miller amplifier |
  +--------------+                 |     +---+--------------^------+---+
                                   |      dv |          rep |      | VC
@@ -33,12 +35,15 @@ that `make gmid` builds from ngspice sweeps (`doc/gmid/`).
  +-----------------------------------------------------------------------+
 ```
 
-OTA1 drives R3 in parallel with C (10.7 pF of MIM a side), so b = in/(1 + s R_M C).
+OTA1 drives R3 in parallel with C (10.3 pF of MIM a side), so b = in/(1 + s R_M C).
 OTA2 takes 2b - in into R4, which is the all-pass. Every slice is nine unit
 cells in groups of weight 2 (always on), 1, 2 and 4; a code bit switches its
 group's tails and output sources with the same PMOS switch that every unit
 carries. The triode resistors are grouped the same way, so G R_M is a ratio of
 one unit to one unit at every code and VC stays put as the code changes.
+The units of OTA1 and of OTA2's two b slices carry 12 fF of MIM from each
+mirror diode to vss, which delays the b path against the direct slice by
+about the lag that the out pole adds near 10 MHz, so the gain there holds up.
 
 apf_top places the servo and the three CM loops beside the core: apf_cmfb_b
 senses m3, apf_cmfb_out senses m4 and apf_cmfb_rep senses repp and repn on its
@@ -51,43 +56,45 @@ every hold switch is off with its gate at the rail.
 
 ## Results
 
-Figures from the schematic (transistors, no layout yet), from
-`signoff sim signoff/apf.toml` runs of the benches ac, tran and stab at each
-corner and of 30 fixed-seed mismatch samples of ac at tt. A whole
-`signoff run` has not been made on these cells. `make` prints signoff's own
-table of the tt column.
+Figures from the clean-clone CI run of commit 2523562 (`.ci/run`, which ends
+in `signoff run signoff/apf.toml`): the benches ac, tran and stab at each
+corner and 30 fixed-seed mismatch samples of ac at tt. The ac and tran
+benches simulate the core as extracted from its layout (Magic, capacitance
+only) with the bias, the servo and the CM loops on the schematic; signoff
+labels such mixed runs "schematic" because those blocks have no layout. The
+stab bench joins the blocks itself to cut each loop and so runs every block on
+the schematic. `make` prints signoff's own table of the tt column.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f0_nearest | ac.f0_near_mhz | 0.85 to 1.15 MHz | 0.973 | 0.955 | 0.988 | met |
-| f0_code0 | ac.f0_code0_mhz | at most 0.5 MHz, tt | 0.493 | | | met |
-| f0_code7 | ac.f0_code7_mhz | at least 2 MHz, tt | 2.121 | | | met |
-| flatness | ac.flat_db | at most 0.5 dB | 0.298 | 0.178 | 0.376 | met |
-| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | 0.16 to 1.10 | | | missed (7 of 30), pending |
-| noise | ac.noise_nv | at most 90 nV/rtHz | 75.4 | 61.6 | 90.9 | missed at ff_hot |
-| thd | tran.thd_pct | at most 1 % | 0.73 | 1.17 | 0.62 | missed at ss_cold, pending |
-| function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | 0.02 | | | met |
-| function_lag_tt | tran.lag_deg | 82 to 99.3 deg, tt | 91.9 | | | met |
-| function_gain | tran.gain_db | -0.5 to 0.5 dB | 0.02 | -0.27 | -0.28 | met |
-| function_lag | tran.lag_deg | 82 to 99.3 deg | 91.9 | 93.0 | 91.0 | met |
+| f0_nearest | ac.f0_near_mhz | 0.85 to 1.15 MHz | 0.957 | 0.937 | 0.972 | met |
+| f0_code0 | ac.f0_code0_mhz | at most 0.5 MHz, tt | 0.492 | | | met |
+| f0_code7 | ac.f0_code7_mhz | at least 2 MHz, tt | 2.017 | | | met |
+| flatness | ac.flat_db | at most 0.5 dB | 0.485 | 0.440 | 0.426 | met |
+| flatness_mismatch | ac.flat_db, 30 samples at tt | at most 0.8 dB | 0.29 to 1.34 | | | missed (8 of 30), pending |
+| noise | ac.noise_nv | at most 90 nV/rtHz | 74.0 | 60.1 | 89.9 | met |
+| thd | tran.thd_pct | at most 1 % | 0.75 | 1.19 | 0.65 | missed at ss_cold, pending |
+| function_gain_tt | tran.gain_db | -0.5 to 0.5 dB, tt | 0.23 | | | met |
+| function_lag_tt | tran.lag_deg | 82 to 99.3 deg, tt | 93.0 | | | met |
+| function_gain | tran.gain_db | -0.5 to 0.5 dB | 0.23 | -0.01 | -0.16 | met |
+| function_lag | tran.lag_deg | 82 to 99.3 deg | 93.0 | 94.2 | 92.0 | met |
 | servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 64.2 | 66.9 | 59.6 | met |
 | cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 62.2 | 61.5 | 61.0 | met |
-| settling | tran.settle_us, worst of three | at most 20 us | 18.4 | 28.1 | 18.8 | missed at ss_cold |
+| settling | tran.settle_us, worst of three | at most 20 us | 17.9 | 28.6 | 19.8 | missed at ss_cold, pending |
 | supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 284.7 | | | met |
 
-Stretch rows: flatness 0.298 / 0.178 / 0.376 dB against 0.25 dB, noise
-75.4 / 61.6 / 90.9 nV/rtHz against 60, both printed by the same runs.
+Stretch rows: flatness 0.485 / 0.440 / 0.426 dB against 0.25 dB, noise
+74.0 / 60.1 / 89.9 nV/rtHz against 60, both printed by the same run. Several
+rows are met with little room on the extracted core: f0_code7 by 17 kHz,
+flatness at tt by 15 mdB and noise at ff_hot by 0.09 nV/rtHz.
 
-Two rows that the first servo and CM loops met are missed with the present
-cells, and they are not in `signoff/pending`, so a `signoff run` of these cells
-fails on them. Settling at ss_cold is held back by the b and out CM loops,
-whose integrators must travel about 50 mV from the trim centre there. Noise at
-ff_hot follows the servo's target, which leaves the gain at 1 MHz 3 % low at
-that corner. Both are described in the design notes ("Third round").
-
-The rows of the Verilog-A model, the control logic and its flow have no bench
-yet and stand in `signoff/pending` with the layout, the planted faults and the
-datasheet.
+Settling at ss_cold was met with the first servo and CM loops, which the
+present ones replaced because they left 16 of the 30 mismatch samples above
+0.8 dB (worst 27.95 dB) and ran out of trim at fs. The rows of the Verilog-A
+model, the control logic and its flow have no bench yet and stand in
+`signoff/pending` with the planted faults and the datasheet. The crossings of
+`make crossings` (doc/crossings.rst) were run on the first servo and CM loops
+and not again on the present cells.
 
 ## Use
 
@@ -220,17 +227,16 @@ operating point, schematic figures in parentheses:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cap.cb_pf, C on bp | 11.27 | 12.51 | 10.10 |
+| cap.cb_pf, C on bp | 11.42 | 12.68 | 10.24 |
 | cap.cout_ff, C on outp | 347.1 (200) | 349.9 | 343.6 |
 | cap.coutn_ff, C on outn | 350.6 (200) | 353.4 | 347.1 |
 
 The out node still carries 1.7 times its schematic load, above the 165 fF
 that the out pole allows with the next stage. The lag MIMs in the b path
-hold the gain at 10 MHz up against it, and the extracted core's flatness at
-the 1 MHz code is 0.490 dB at tt (see the design notes, "Lag length on the
-extracted core" and "C resized for the lag"). `signoff/apf.toml` still
-simulates the core's schematic, which lacks the 0.8 pF that extraction adds
-on b, so its f0 figures read higher than those of the extracted core (see
-`signoff/pending`).
+hold the gain at 10 MHz up against it (see the design notes, "Lag length on
+the extracted core" and "C resized for the lag"). `signoff/apf.toml` lists
+apf_core with its layout, so every ac and tran figure above is of the
+extracted core. The figures in this table are from the same CI run; the area
+is 0.153 mm2.
 
 ![core layout](doc/layout.png)
