@@ -232,7 +232,7 @@ under mismatch, low costs margin only.
        lowest at code 0; a crossover fast enough for 20 us may leave too
        little margin there
      - high
-     - None for the margin: the stab bench gives the out loop 65.8 deg or
+     - None for the margin: the stab bench gives the out loop 65 deg or
        more at codes 0 and 7 at every corner. The slow travel is real:
        settling at ss_cold is 28.6 us (pending)
      - stab.cmfb_pm_deg at codes 0 and 7 and tran.settle_us at every corner
