@@ -18,9 +18,11 @@ Crossings
 
 Each corner below is a crossing of the specification's ranges of process,
 supply, temperature and passives, beyond the three corners of the sign-off
-configuration. Every bench (ac, tran, stab) ran once at each on the schematic
-(``make crossings``, configuration ``review/crossings.toml``), one fixed seed,
-no mismatch. Values and statuses are those of signoff's own table of each run.
+configuration. Every bench (ac, tran, stab) ran once at each (``make
+crossings``, configuration ``review/crossings.toml``), one fixed seed, no
+mismatch. ac and tran simulate the core as extracted from its layout with the
+bias, servo and CM loops on the schematic; stab runs every block on the
+schematic. Values and statuses are those of signoff's own table of each run.
 A row that names its corner (tt) is printed here for information, since the
 specification sets it at typical only.
 
