@@ -171,13 +171,15 @@ under mismatch, low costs margin only.
      - medium
      - A V-to-I from vcm makes dv a poly ratio times vcm (39.5 to 39.65 mV at
        the three corners), in the cells
-     - ``make crossings`` (not rerun on these cells); ac.flat_db. Open
+     - ``make crossings`` on these cells: flatness still 1.40 dB at ff, res
+       and cap high, not yet taken apart; ac.flat_db. Open
    * - M4
      - CM loops fail at a skewed process: at fs out and rep 248 and 207 mV
        below vcm; at sf the out CM slews for over 35 us
      - high
      - As M2, in the cells
-     - ``make crossings`` at sf and fs, not rerun on these cells. Open
+     - ``make crossings`` at sf and fs: the loops hold trim and settle at fs;
+       flatness 1.24 dB at fs and 0.65 dB at sf remain. Open
    * - M5
      - Noise 103 nV/rtHz at tt, 121 at ff_hot, with the undegenerated mirrors
        at 61 % of the output noise
