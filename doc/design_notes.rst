@@ -231,7 +231,8 @@ over the project's history so that three attempts can be counted.
   was not tried: a Vgs over a poly resistor rises only about 30 % at -40 C,
   short of the roughly doubled current density the pairs would need there.
   The row stays pending. With the new loops in the cells: 0.73 / 1.17 /
-  0.62 % (tran bench), the best figure at ss_cold so far.
+  0.62 % (tran bench, schematic), the best figure at ss_cold so far; on the
+  extracted core 0.75 / 1.19 / 0.65 % (CI run of commit 2523562).
 - Flatness over mismatch (limit 0.8 dB, 30 samples). Attempt 1, the first
   30-sample run: up to 16 dB, one sample inverted. Attempt 2, replica body of
   large devices and pair arrays: up to 11.2 dB, 24 samples above. Attempt 3,
@@ -244,8 +245,11 @@ over the project's history so that three attempts can be counted.
   (3.6 % sigma) and the replica's offset (``make review`` mismatch run,
   doc/review_runs.rst). Attempt 6, the new servo, CM loops and replica
   source split in the cells: 0.14 to 1.43 dB, 5 above, the common error of e
-  from the replica's offset (see "Mismatch with the new loops"). The row stays
-  pending, and chopping stays the redesign that the plan keeps for this
+  from the replica's offset (see "Mismatch with the new loops"). Attempt 7,
+  the final string ratio: 0.16 to 1.10 dB, 7 above (schematic). Attempt 8,
+  the extracted core with the lag MIMs and C of 23.95 um units: 0.29 to
+  1.34 dB, 8 above, worst sample 22 (clean-clone CI run of commit 2523562).
+  The row stays pending, and chopping stays the redesign that the plan keeps for this
   case.
 - CM loop margin (limit 55 deg). First circuit: 54.8 deg, rep loop at ff_hot,
   code 0. In the cells: 54.9 deg at the same place, with the b and rep margins
@@ -256,7 +260,25 @@ over the project's history so that three attempts can be counted.
   14.7 / 17.2 / 15.9 us, met; the unit's larger current settles the loops
   faster. With the new servo and CM loops in the cells: 32 to 35 us at every
   corner without aids, and 18.4 / 28.1 / 18.8 us with the power-up holds of
-  "Third round", missed at ss_cold.
+  "Third round", missed at ss_cold. On the extracted core: 17.9 / 28.6 /
+  19.8 us worst of three codes (CI run of commit 2523562), still missed at
+  ss_cold.
+- Flatness on the extracted core (limit 0.5 dB). Attempt 1, the first
+  drawing: 0.542 dB at tt and 0.841 dB at ff_hot. Attempt 2, the out load cut
+  from 455 to 346 fF and C sized: 0.498 and 0.712 dB. Attempt 3, the lag MIMs
+  in the b path with C of 23.95 um units: 0.485 / 0.440 / 0.426 dB, met, with
+  noise 74.0 / 60.1 / 89.9 nV/rtHz (CI run of commit 2523562; the earlier
+  figures are the extracted ac runs of "ac runs on the extracted core" and
+  "Lag length on the extracted core").
+
+The stab bench after the core's boundary moved
+----------------------------------------------
+
+When the CM loops left apf_core for apf_top, the stab bench stopped with
+"unknown subckt apf_cmfb_slow": it joins the blocks itself, and apf_cmfb.spice
+had reached it only through apf_core.spice, while signoff supplies the listed
+cell apf_cmfb alone. Fix: the bench includes apf_cmfb.spice and apf_servo.spice
+itself.
 
 Loss at 10 MHz and a lag in the b path
 --------------------------------------
