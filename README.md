@@ -4,7 +4,7 @@ apf is a fully differential MOS-C all-pass for the low-IF image-reject path of
 a sub-GHz receiver. Its response is H(s) = (1 - s R_M C)/(1 + s R_M C), so the
 magnitude is flat and the phase passes -90 deg at f0 = 1/(2 pi R_M C). A 3-bit
 code sets f0 from 0.49 to 2.02 MHz in steps of about 0.22 MHz (extracted core,
-core, tt). The response stays
+tt, CI run of commit 2523562). The response stays
 flat only while g R_M = 1 in every path (G R_M = 2 for the whole OTA), and a
 replica servo holds that ratio: it sets the gate voltage VC of every
 nfet_01v8_lvt triode resistor so that a replica OTA driving a replica triode
