@@ -12,6 +12,7 @@ from .tone import Window, gain_lag
 RESET_CODE = 2
 SETTLE_CLOCKS = 1024
 SYNC_CLOCKS = 2         # reset synchroniser stages
+SEPARATION = 1.5        # least lag between adjacent codes, in tolerances
 CODES = range(8)
 
 
@@ -241,10 +242,11 @@ def coverage(events: list[Event], lag_at: Mapping[int, float], tolerance_deg: fl
     if sorted(lag_at) != list(CODES):
         missing.append(f"ac lags for codes {sorted(lag_at)}, not 0 to 7")
     else:
+        # A code off by one must miss the tolerance by half of it again
         gaps = [abs(lag_at[code + 1] - lag_at[code]) for code in range(7)]
-        if min(gaps) <= 2 * tolerance_deg:
-            missing.append(f"adjacent codes only {min(gaps):.2f} deg apart, within twice the "
-                           f"tolerance of {tolerance_deg} deg")
+        if min(gaps) < SEPARATION * tolerance_deg:
+            missing.append(f"adjacent codes only {min(gaps):.2f} deg apart, under {SEPARATION} "
+                           f"times the tolerance of {tolerance_deg} deg")
     return missing
 
 
