@@ -6,7 +6,7 @@ BENCHES := ac tran stab
 export PYTHONPATH := $(CURDIR)/python
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all typical test unit signoff pending layout plot gmid review crossings clean
+.PHONY: all typical test unit rtl flow signoff pending layout plot gmid review crossings clean
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim exits non-zero on a missed row too, so its own table decides;
@@ -23,7 +23,7 @@ build/typical/spec/table.md: cells/*.spice $(BENCHES:%=benches/%.sp) benches/*.p
 	@test -f $@ || { cat build/typical.log; exit 1; }
 
 # TESTS AND SIGN-OFF
-test: unit signoff pending
+test: unit rtl signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +36,16 @@ signoff: layout
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+# CONTROL LOGIC
+# Yosys's abc hangs where TMPDIR is long and TERM unset, hence TMPDIR=/tmp
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/apf_ctrl.vvp rtl/apf_ctrl.sv
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang rtl/apf_ctrl.sv; synth -top apf_ctrl; check -assert; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_* t:\$$sr"
+
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
 
 # LAYOUT OF THE CORE
 # Kit devices come from Magic's generators, one run each, into build/layout/devices

@@ -193,6 +193,7 @@ def main() -> int:
             raise BenchError(f"not installed: {', '.join(missing)}")
 
         unknown = reset_test(folder)
+        print(f"unknown_outputs = {unknown}", flush=True)
 
         # builds for the mixed run
         run(["openvaf", ROOT / "model/apf.va", "-o", folder / "apf.osdi"], folder, folder / "openvaf.log")
@@ -237,7 +238,6 @@ def main() -> int:
     for gap in gaps:
         print(f"ctrl: FAIL coverage: {gap}")
     print(f"failures = {result.failures + len(gaps)}")
-    print(f"unknown_outputs = {unknown}")
     return 0
 
 
