@@ -1207,3 +1207,18 @@ servo's string ratio sets (it leans towards ff_hot for the noise there).
 The schematic and the stab bench's copy of C list nine units of 23.95 um a
 side. The b_cap and b_cap_n band of ``signoff/apf_core.toml`` (9.85 to
 13.0 pF) holds this C too.
+
+Clock edges counted twice in the mixed bench
+--------------------------------------------
+
+In the first run of the ``ctrl`` bench ready rose 662 to 902 clocks after a
+load instead of 1024, while the reset test in Icarus alone counted correctly.
+The ADC bridges that feed apf_ctrl had in_low = 0.6 V and in_high = 1.2 V, and
+a bridge input between the two reaches Icarus as X. Whenever a time step of
+ngspice fell inside that band on a rising clock edge, Icarus saw 0 to X and
+then X to 1, which are two rising edges in Verilog, and the timer advanced
+twice.
+
+Fix: the bridges switch at one threshold, vdd/2, so an input is never X. The
+bench also reads clock edges from the analog clock itself and checks the
+period, so it counts what the circuit receives and not what Icarus counted.
