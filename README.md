@@ -104,10 +104,12 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | Runs the whole circuit at tt (benches ac, tran, stab) and prints signoff's table of the results |
-| `make test` | Runs the unit tests, draws the core (`make layout`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | Runs the unit tests, checks that apf_ctrl synthesises without latches (`make rtl`), draws the core (`make layout`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what is missing (ngspice and make from Debian, pytest and
-gdstk from PyPI) and calls `make test`.
+gdstk from PyPI), stops if Icarus, Yosys, OpenROAD with its flow
+(`$FLOW_HOME`), OpenVAF or ngspice's d_cosim with its Icarus shim is absent,
+and calls `make test`.
 
 The project needs the sign-off tool `signoff` (on the machine's PATH). It
 judges every row of `signoff/apf.limits.toml`, an equal copy of the locked
@@ -148,6 +150,8 @@ through 1 kOhm, and adds wire-load estimates (30 fF on b, 20 fF on out and rep,
 | `benches/ac.sp` with `benches/ac_post.py` | f0 at every code (the -90 deg point of out over source), code_near, f0_near_mhz, flat_db (largest abs(20 log10 \|H\|) from 100 kHz to 10 MHz) and noise_nv (.noise at 1 MHz referred to the differential source) at code_near |
 | `benches/tran.sp` with `benches/tran_post.py` | power-up from 0 V with the 1 MHz tone on at code_near: settle_us, gain_db, lag_deg, thd_pct and hd2..hd9; settle_us at codes 0 and 7; idd_ua at code 7, settled, no tone |
 | `benches/stab.sp` | servo_pm_deg at every code and of the string's V-to-I loop, cmfb_pm_deg of the b, out and rep loops at codes 0 and 7, by a Tian probe between blocks |
+| `benches/ctrl.py` | unknown_outputs of the reset test in Icarus, and failures of apf_ctrl's bench around the model in ngspice (doc/logic.rst) |
+| `benches/flow.py` | setup_slack_ns, hold_slack_ns and route_violations of apf_ctrl through the stock OpenROAD flow (`make flow`) |
 
 The settling band is 1 mV on VC, 1 mV on the b and out CMs averaged over one
 tone period, and 5 mV on the rep CM.
@@ -166,6 +170,8 @@ clean clones of the cells with the first servo and CM loops took 10.9 and 9.4 mi
 | `benches/` | The three benches and their posts, and `core_cap.sp` for the drawn core |
 | `python/apftools/` | Raw-file reader, response and tone measurements, gm/ID tables |
 | `review/` | Review decks and configurations: `review.toml` (`make review`), `unit.toml` (unit cell, HD3 split, replica offset), `crossings.toml` (`make crossings`) |
+| `rtl/` | `apf_ctrl.sv`, the code register and settle timer |
+| `flow/` | The flow configuration and constraints of apf_ctrl for sky130hd |
 | `tests/` | Unit tests of the measurement code; inputs in `tests/cases/` |
 | `layout/` | `apf_core.py`, the gdstk script that places and wires the core, and `device.tcl`, which has Magic draw one kit device |
 | `signoff/` | `apf.toml`, the locked `apf.limits.toml`, `apf_core.toml` for the drawn core, and `pending` |
