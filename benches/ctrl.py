@@ -29,6 +29,7 @@ TONE_HZ = 1e6
 LAG_PERIODS = 3
 LAG_TOLERANCE_DEG = 2.0
 TOOLS = ("iverilog", "vvp", "ngspice", "openvaf")
+HANG_SECONDS = 1200
 
 # SEQUENCE
 # Codes with the clocks to the next step. 400 and 300 clocks leave ready low
@@ -48,8 +49,15 @@ def complain(message: str) -> None:
 
 
 def run(command, cwd: Path, log: Path) -> None:
+    # A d_cosim run whose Verilog image can't be opened hangs, so a run that
+    # outlasts HANG_SECONDS (a hundred times the usual) counts as failed.
     with open(log, "w") as output:
-        status = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT).returncode
+        try:
+            status = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT,
+                                    timeout=HANG_SECONDS).returncode
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{' '.join(map(str, command))} still running after "
+                             f"{HANG_SECONDS} s, see {log}") from None
     if status != 0:
         raise BenchError(f"{' '.join(map(str, command))} stopped with status {status}, see {log}")
 
@@ -94,7 +102,7 @@ def pwl(name: str, node: str, levels) -> str:
         if levels[cycle] != levels[cycle - 1]:
             change = FIRST_EDGE + (cycle - 1) * PERIOD + INPUT_DELAY
             points += [(change, levels[cycle - 1]), (change + EDGE, levels[cycle])]
-    body = " ".join(f"{time:.4e} {level * VDD:g}" for time, level in points)
+    body = " ".join(f"{time * 1e9:.3f}n {level * VDD:g}" for time, level in points)
     return f"{name} {node} 0 pwl({body})\n"
 
 
@@ -115,7 +123,9 @@ def spice(deck: str, folder: Path) -> None:
     log = folder / deck.replace(".sp", ".log")
     run(["ngspice", "-b", deck], folder, log)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "Unable to open" in line
+              or "non-increasing PWL" in line]
     if errors:
         raise BenchError(f"{deck}: {errors[0].strip()} (see {log})")
 
