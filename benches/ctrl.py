@@ -15,9 +15,8 @@ sys.path.insert(0, str(ROOT / "python"))
 import numpy as np  # noqa: E402
 
 from apftools import RawFileError, read_raw  # noqa: E402
-from apftools.ctrlbench import (BenchError, Cycles, check_run, code_value, coverage,  # noqa: E402
-                                find_events, lag_in_window, levels_at, read_counts,
-                                rising_crossings)
+from apftools.ctrlbench import (BenchError, ac_lags, check_run, coverage,  # noqa: E402
+                                find_events, lag_in_window, read_counts, record_cycles)
 
 VDD = 1.8
 PERIOD = 20e-9
@@ -130,46 +129,6 @@ def spice(deck: str, folder: Path) -> None:
         raise BenchError(f"{deck}: {errors[0].strip()} (see {log})")
 
 
-def ac_lags(path: Path) -> dict[int, float]:
-    plots = read_raw(path)
-    if len(plots) != 1 or not plots[0].is_complex:
-        raise BenchError(f"{path}: expected one complex ac plot")
-    plot = plots[0]
-    if plot.scale.size != 1 or abs(plot.scale[0].real - TONE_HZ) > 1e-6 * TONE_HZ:
-        raise BenchError(f"{path}: expected one point at {TONE_HZ:g} Hz")
-    source = plot.vector("sp")[0] - plot.vector("sn")[0]
-    lags = {}
-    for code in range(8):
-        output = plot.vector(f"outp{code}")[0] - plot.vector(f"outn{code}")[0]
-        if abs(output) == 0 or abs(source) == 0:
-            raise BenchError(f"{path}: no response at code {code}")
-        lags[code] = float(np.degrees(np.angle(source) - np.angle(output)) % 360.0)
-    return lags
-
-
-def tran_cycles(plot) -> Cycles:
-    t = plot.scale
-    edges = rising_crossings(t, plot.vector("clk"), VDD / 2)
-    if edges.size < 2:
-        raise BenchError("fewer than two clock edges in the record")
-    periods = np.diff(edges)
-    if np.max(np.abs(periods - PERIOD)) > 0.01 * PERIOD:
-        raise BenchError(f"clock period {np.min(periods):.4g} to {np.max(periods):.4g} s, not {PERIOD:g}")
-    edges = edges[edges + OUTPUT_DELAY < t[-1]]
-
-    def level(name, times):
-        return levels_at(t, plot.vector(name), times, VDD, name)
-
-    after = edges + OUTPUT_DELAY
-    return Cycles(
-        edge_times=edges,
-        rst_n=level("rst_n", edges),
-        load=level("load", edges),
-        code_in=code_value([level(f"ci{bit}", edges) for bit in range(3)]),
-        code=code_value([level(f"code{bit}", after) for bit in range(3)]),
-        ready=level("ready", after))
-
-
 # RESET TEST
 
 def reset_test(folder: Path) -> int:
@@ -215,13 +174,13 @@ def main() -> int:
         write_stimulus(folder / "stimulus.inc", rst_n, load, code_in)
 
         spice("ctrl_ac.sp", folder)
-        lag_at = ac_lags(folder / "ctrl_ac.raw")
+        lag_at = ac_lags(read_raw(folder / "ctrl_ac.raw"), TONE_HZ)
         spice("ctrl_tran.sp", folder)
         plots = [plot for plot in read_raw(folder / "ctrl_tran.raw") if plot.scale_name.lower() == "time"]
         if len(plots) != 1:
             raise BenchError("expected one transient plot")
         plot = plots[0]
-        cycles = tran_cycles(plot)
+        cycles = record_cycles(plot, VDD, PERIOD, OUTPUT_DELAY)
         if len(cycles.edge_times) < len(rst_n) - 1:
             raise BenchError(f"record holds {len(cycles.edge_times)} clocks of {len(rst_n)}")
 

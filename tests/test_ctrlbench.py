@@ -3,9 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from apftools.ctrlbench import (BenchError, Cycles, Event, check_run, code_value, coverage,
-                                find_events, lag_in_window, levels_at, read_counts,
-                                rising_crossings)
+from apftools.ctrlbench import (BenchError, Cycles, Event, ac_lags, check_run, code_value,
+                                coverage, find_events, lag_in_window, levels_at, read_counts,
+                                record_cycles, rising_crossings)
+from apftools.rawfile import RawFileError, read_raw
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 20e-9
@@ -271,3 +272,100 @@ def test_window_past_record_fails():
 def test_event_defaults():
     event = Event("load", 10, 3)
     assert event.changes and event.release == -1
+
+
+# RECORD READERS
+
+def ac_point(lags, f=1e6, drop=None):
+    vectors = {"frequency": np.array([f + 0j]),
+               "v(sp)": np.array([0.5 + 0j]), "v(sn)": np.array([-0.5 + 0j])}
+    for code, lag in lags.items():
+        phasor = np.exp(-1j * np.radians(lag))
+        vectors[f"v(outp{code})"] = np.array([0.5 * phasor])
+        vectors[f"v(outn{code})"] = np.array([-0.5 * phasor])
+    if drop:
+        vectors.pop(drop)
+    return [("AC Analysis", vectors)]
+
+
+def test_ac_lags_known_answer(tmp_path, write_raw):
+    path = write_raw(tmp_path / "ac.raw", ac_point(LAGS))
+    lags = ac_lags(read_raw(path), 1e6)
+    assert lags == pytest.approx(LAGS, abs=1e-9)
+
+
+def test_ac_lags_sign(tmp_path, write_raw):
+    path = write_raw(tmp_path / "ac.raw", ac_point({code: 10.0 for code in range(8)}))
+    assert ac_lags(read_raw(path), 1e6)[3] == pytest.approx(10.0)
+    path = write_raw(tmp_path / "lead.raw", ac_point({code: -10.0 for code in range(8)}))
+    assert ac_lags(read_raw(path), 1e6)[3] == pytest.approx(350.0)
+
+
+def test_ac_wrong_frequency(tmp_path, write_raw):
+    path = write_raw(tmp_path / "ac.raw", ac_point(LAGS, f=2e6))
+    with pytest.raises(BenchError, match="one point"):
+        ac_lags(read_raw(path), 1e6)
+
+
+def test_ac_missing_code(tmp_path, write_raw):
+    path = write_raw(tmp_path / "ac.raw", ac_point(LAGS, drop="v(outn7)"))
+    with pytest.raises(RawFileError, match="outn7"):
+        ac_lags(read_raw(path), 1e6)
+
+
+def test_ac_truncated(tmp_path, write_raw):
+    path = write_raw(tmp_path / "ac.raw", ac_point(LAGS))
+    path.write_bytes(path.read_bytes()[:-20])
+    with pytest.raises(RawFileError):
+        ac_lags(read_raw(path), 1e6)
+
+
+def square(t, high_from, vdd=1.8, ramp=1e-9):
+    """1 from each time in high_from on, 0 before, with linear ramps."""
+    level = np.zeros_like(t)
+    for start, stop in zip(high_from[::2], list(high_from[1::2]) + [np.inf]):
+        level = np.maximum(level, np.clip((t - start) / ramp, 0, 1)
+                           * np.clip((stop + ramp - t) / ramp, 0, 1))
+    return vdd * level
+
+
+def tran_record(clock_period=PERIOD, extra_edge=None):
+    t = np.arange(0, 200e-9, 0.25e-9)
+    rises = [10e-9 + k * clock_period for k in range(10) if 10e-9 + k * clock_period < 200e-9]
+    clock_levels = []
+    for rise in rises:
+        clock_levels += [rise, rise + clock_period / 2]
+    if extra_edge:
+        clock_levels += [extra_edge, extra_edge + 2e-9]
+        clock_levels = sorted(clock_levels)
+    vectors = {"time": t, "v(clk)": square(t, clock_levels),
+               "v(rst_n)": square(t, [42e-9]),
+               "v(load)": square(t, [82e-9, 102e-9]),
+               "v(ci0)": square(t, [62e-9]), "v(ci1)": np.zeros_like(t),
+               "v(ci2)": square(t, [62e-9]),
+               "v(code0)": square(t, [112e-9]), "v(code1)": square(t, [0, 112e-9]),
+               "v(code2)": square(t, [112e-9]),
+               "v(ready)": np.zeros_like(t)}
+    return [("Transient Analysis", vectors)]
+
+
+def test_record_cycles_known_answer(tmp_path, write_raw):
+    path = write_raw(tmp_path / "tran.raw", tran_record())
+    cycles = record_cycles(read_raw(path)[0], 1.8, PERIOD, 5e-9)
+    assert cycles.edge_times[:3] == pytest.approx([10.5e-9, 30.5e-9, 50.5e-9])
+    assert list(cycles.rst_n[:4]) == [0, 0, 1, 1]
+    assert list(cycles.load[:6]) == [0, 0, 0, 0, 1, 0]
+    assert list(cycles.code_in[:5]) == [0, 0, 0, 5, 5]
+    assert list(cycles.code[:6]) == [2, 2, 2, 2, 2, 5]
+
+
+def test_record_with_a_glitch_on_the_clock(tmp_path, write_raw):
+    path = write_raw(tmp_path / "tran.raw", tran_record(extra_edge=133e-9))
+    with pytest.raises(BenchError, match="clock period"):
+        record_cycles(read_raw(path)[0], 1.8, PERIOD, 5e-9)
+
+
+def test_record_at_the_wrong_period(tmp_path, write_raw):
+    path = write_raw(tmp_path / "tran.raw", tran_record(clock_period=25e-9))
+    with pytest.raises(BenchError, match="clock period"):
+        record_cycles(read_raw(path)[0], 1.8, PERIOD, 5e-9)

@@ -80,6 +80,48 @@ class Cycles:
     ready: np.ndarray
 
 
+def ac_lags(plots, f: float, codes=CODES) -> dict[int, float]:
+    """Lag of outpK - outnK behind sp - sn at f, for every code K, from one ac point."""
+    if len(plots) != 1 or not plots[0].is_complex:
+        raise BenchError("expected one complex ac plot")
+    plot = plots[0]
+    if plot.scale.size != 1 or abs(plot.scale[0].real - f) > 1e-6 * f:
+        raise BenchError(f"expected one point at {f:g} Hz")
+    source = plot.vector("sp")[0] - plot.vector("sn")[0]
+    lags = {}
+    for code in codes:
+        output = plot.vector(f"outp{code}")[0] - plot.vector(f"outn{code}")[0]
+        if not (np.isfinite(output) and np.isfinite(source)) or output == 0 or source == 0:
+            raise BenchError(f"no response at code {code}")
+        lags[code] = float(np.degrees(np.angle(source) - np.angle(output)) % 360.0)
+    return lags
+
+
+def record_cycles(plot, vdd: float, period: float, output_delay: float) -> Cycles:
+    """Inputs at each rising clock edge and outputs output_delay after it."""
+    t = plot.scale
+    edges = rising_crossings(t, plot.vector("clk"), vdd / 2)
+    if edges.size < 2:
+        raise BenchError("fewer than two clock edges in the record")
+    periods = np.diff(edges)
+    if np.max(np.abs(periods - period)) > 0.01 * period:
+        raise BenchError(f"clock period {np.min(periods):.4g} to {np.max(periods):.4g} s, "
+                         f"not {period:g}")
+    edges = edges[edges + output_delay < t[-1]]
+
+    def level(name, times):
+        return levels_at(t, plot.vector(name), times, vdd, name)
+
+    after = edges + output_delay
+    return Cycles(
+        edge_times=edges,
+        rst_n=level("rst_n", edges),
+        load=level("load", edges),
+        code_in=code_value([level(f"ci{bit}", edges) for bit in range(3)]),
+        code=code_value([level(f"code{bit}", after) for bit in range(3)]),
+        ready=level("ready", after))
+
+
 # EVENTS AND CHECKS
 
 @dataclass
