@@ -6,7 +6,7 @@ BENCHES := ac tran stab
 export PYTHONPATH := $(CURDIR)/python
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all typical test unit signoff pending layout plot gmid review crossings clean
+.PHONY: all typical test unit signoff pending layout model model-records plot gmid review crossings clean
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim exits non-zero on a missed row too, so its own table decides;
@@ -17,7 +17,7 @@ typical: build/typical/spec/table.md
 	@cat $<
 	@! grep -q "not measured" $< || { echo "make: a bench left a row without a figure, see build/typical.log"; exit 1; }
 
-build/typical/spec/table.md: cells/*.spice $(BENCHES:%=benches/%.sp) benches/*.py build/layout/apf_core.gds
+build/typical/spec/table.md: cells/*.spice $(BENCHES:%=benches/%.sp) benches/*.py build/layout/apf_core.gds build/model/apf.osdi
 	@mkdir -p build
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j 3 --out build/typical > build/typical.log 2>&1 || true
 	@test -f $@ || { cat build/typical.log; exit 1; }
@@ -28,7 +28,7 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -43,6 +43,13 @@ layout: build/layout/apf_core.gds
 
 build/layout/apf_core.gds: layout/apf_core.py layout/device.tcl
 	$(PYTHON) layout/apf_core.py
+
+# VERILOG-A MODEL
+model: build/model/apf.osdi
+
+build/model/apf.osdi: model/apf.va
+	@mkdir -p $(@D)
+	openvaf model/apf.va -o $@
 
 # RECORDS OUTSIDE CI
 plot: build/typical/spec/table.md

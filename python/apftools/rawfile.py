@@ -36,9 +36,9 @@ class Plot:
     def find(self, name: str) -> str | None:
         """Stored name matching `name`, or None."""
         wanted = [name.lower()]
-        # ngspice writes a voltage-typed `let` vector vsrc as v(vsrc)
-        match = re.fullmatch(r"v\((.*)\)", wanted[0])
-        wanted.append(match.group(1) if match else f"v({wanted[0]})")
+        # ngspice writes a `let` vector of a single voltage or current as v(name) or i(name)
+        match = re.fullmatch(r"[vi]\((.*)\)", wanted[0])
+        wanted += [match.group(1)] if match else [f"v({wanted[0]})", f"i({wanted[0]})"]
         for candidate in wanted:
             for stored in self.names:
                 if stored.lower() == candidate:
