@@ -90,9 +90,10 @@ flatness at tt by 15 mdB and noise at ff_hot by 0.09 nV/rtHz.
 
 Settling at ss_cold was met with the first servo and CM loops, which the
 present ones replaced because they left 16 of the 30 mismatch samples above
-0.8 dB (worst 27.95 dB) and ran out of trim at fs. The rows of the Verilog-A
-model, the control logic and its flow have no bench yet and stand in
-`signoff/pending` with the planted faults and the datasheet. `make crossings`
+0.8 dB (worst 27.95 dB) and ran out of trim at fs. The rows of the control
+logic and its flow were met after that CI run by the benches ctrl and flow
+(doc/logic.rst names the runs). The rows of the Verilog-A model stand in
+`signoff/pending` with the other planted faults and the datasheet. `make crossings`
 (doc/crossings.rst) ran once on the present cells after that CI run: the
 crossings at ff with res and cap high, at fs, sf and tt 85 C 1.71 V miss
 flatness (0.59 to 1.40 dB), and each miss stands in `signoff/pending`.
