@@ -83,6 +83,31 @@ Both tests run in the ``ctrl`` bench (``benches/ctrl.py``), which prints
 - The planted fault ``tests/faults/ready_early.patch`` makes ready rise after
   1023 clocks. The bench then fails every rise check.
 
+Figures from ``signoff sim signoff/apf.toml ctrl --corner tt`` at commit
+fefdf81, with the model of commit 1f1da5d at its default parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - unknown_outputs, reset test
+     - 0
+     - 0
+   * - failures, of 44 checks and the coverage checks
+     - 0
+     - 0
+   * - Largest lag difference, transient against ac
+     - 0.30 deg
+     - 2 deg
+   * - Smallest lag step between adjacent codes, ac
+     - 3.94 deg (codes 6 and 7)
+     - at least 3 deg
+
+The same bench on a copy with the planted fault applied gave failures = 9
+(every rise check) and unknown_outputs = 0.
+
 Implementation
 --------------
 
@@ -101,7 +126,7 @@ check, because its release is timed from the synchroniser's own registers.
 Hold is repaired with a margin of 0.1 ns.
 
 Figures from ``signoff sim signoff/apf.toml flow --corner tt`` at commit
-RUN_COMMIT, read from the flow's metrics after routing:
+fefdf81, read from the flow's metrics after routing:
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +143,7 @@ RUN_COMMIT, read from the flow's metrics after routing:
    * - Violations after detailed routing
      - 0
      - 0
-   * - Standard cells (area)
+   * - Standard cells, of which 16 registers and 11 hold buffers
      - 120 (938 um2)
      -
    * - Die
