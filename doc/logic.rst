@@ -143,7 +143,7 @@ fefdf81, read from the flow's metrics after routing:
    * - Violations after detailed routing
      - 0
      - 0
-   * - Standard cells, of which 16 registers and 11 hold buffers
+   * - Standard cells, of which 16 registers, 9 port buffers and 1 hold buffer
      - 120 (938 um2)
      -
    * - Die
