@@ -1222,3 +1222,14 @@ twice.
 Fix: the bridges switch at one threshold, vdd/2, so an input is never X. The
 bench also reads clock edges from the analog clock itself and checks the
 period, so it counts what the circuit receives and not what Icarus counted.
+
+Stimulus edges rounded to 10 ns
+-------------------------------
+
+The first stimulus file of the ``ctrl`` bench wrote its PWL times with four
+digits of mantissa, which at 200 us is a step of 10 ns. Input edges 1 ns long
+collapsed onto one time point, ngspice warned of non-increasing PWL times, and
+inputs could have moved within a nanosecond of a clock edge.
+
+Fix: the times are written in nanoseconds to the picosecond, and the bench
+fails on that warning.
