@@ -6,7 +6,7 @@ BENCHES := ac tran stab
 export PYTHONPATH := $(CURDIR)/python
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all typical test unit signoff pending layout plot gmid review crossings clean
+.PHONY: all typical test unit signoff pending layout datasheet-figures gmid review crossings clean
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim exits non-zero on a missed row too, so its own table decides;
@@ -45,8 +45,19 @@ build/layout/apf_core.gds: layout/apf_core.py layout/device.tcl
 	$(PYTHON) layout/apf_core.py
 
 # RECORDS OUTSIDE CI
-plot: build/typical/spec/table.md
-	$(PYTHON) scripts/plot_codes.py build/typical/spec/ac/tt doc/figures/code_sweep.png
+# The ac bench once a corner on the extracted core; the code table and the
+# curves of the datasheet name the commit they were made from
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_SOURCE = ac bench, extracted core, commit $(shell git rev-parse --short HEAD)
+
+datasheet-figures: build/layout/apf_core.gds
+	@mkdir -p build/datasheet
+	for corner in $(DATASHEET_CORNERS); do \
+	  signoff sim $(CONFIG) ac --corner $$corner --samples 0 -j 1 --out build/datasheet/$$corner \
+	    > build/datasheet/$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/plot_codes.py build/datasheet/tt/spec/ac/tt doc/figures/code_sweep.png "code sweep at tt, $(DATASHEET_SOURCE)"
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet "$(DATASHEET_SOURCE)" --out doc
 
 doc/layout.png: build/layout/apf_core.gds scripts/layout_png.py
 	$(PYTHON) scripts/layout_png.py $< apf_core $@ 5 150

@@ -17,7 +17,6 @@ CODES = range(8)
 F_MIN, F_MAX = 10e3, 100e6
 BAND = (100e3, 10e6)
 FLATNESS_DB = 0.5
-TITLE = "apf code sweep, schematic, tt (ac bench)"
 
 
 class PlotError(Exception):
@@ -51,7 +50,7 @@ def unwrapped_phase(h):
 
 # FIGURE
 
-def draw(sweeps, output):
+def draw(sweeps, output, title):
     figure, (gain_axis, phase_axis) = plt.subplots(
         2, 1, sharex=True, figsize=(7, 6), dpi=90)
     colors = plt.cm.viridis(np.linspace(0.0, 0.9, len(sweeps)))
@@ -77,7 +76,7 @@ def draw(sweeps, output):
     phase_axis.legend(loc="lower left", fontsize=7, ncol=2, frameon=False)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", color="0.85", linewidth=0.5)
-    gain_axis.set_title(TITLE, fontsize=11)
+    gain_axis.set_title(title, fontsize=11)
     figure.tight_layout()
 
     # Render to a temporary file and rename it, so a failed run leaves no partial PNG
@@ -98,9 +97,9 @@ def draw(sweeps, output):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: plot_codes.py RUN_FOLDER OUTPUT.png")
-    folder, output = Path(arguments[0]), Path(arguments[1])
+    if len(arguments) != 3:
+        sys.exit("usage: plot_codes.py RUN_FOLDER OUTPUT.png TITLE")
+    folder, output, title = Path(arguments[0]), Path(arguments[1]), arguments[2]
     if not folder.is_dir():
         sys.exit(f"plot_codes: run folder {folder} does not exist")
 
@@ -112,7 +111,7 @@ def main(arguments):
             sys.exit(f"plot_codes: code {code}: {error}; no plot written")
         sweeps.append((code, freq, h, f0))
 
-    draw(sweeps, output)
+    draw(sweeps, output, title)
     print(f"plot_codes: wrote {output}")
 
 

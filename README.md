@@ -120,7 +120,7 @@ Longer records, not run by CI:
 | Command | What it does |
 |---|---|
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, and the kit's mismatch slope from a fixed-seed sample |
-| `make plot` | `doc/figures/code_sweep.png` from the tt run of the ac bench (needs matplotlib, which `.ci/run` does not install) |
+| `make datasheet-figures` | The ac bench once at each corner on the extracted core, then `doc/figures/code_sweep.png`, `flatness_corners.png`, `noise_codes.png` and the code table `doc/code_table.rst` of the datasheet (needs matplotlib, which `.ci/run` does not install) |
 | `make review` | The review runs of `doc/design_review.rst`, with a 30-sample mismatch run that takes each sample apart, recorded in `doc/review_runs.rst` |
 | `make doc/layout.png` | The picture of the drawn core below (needs matplotlib) |
 | `make crossings` | ac, tran and stab once at each crossing of the specification's ranges (`review/crossings.toml`), recorded in `doc/crossings.rst`; `make -j2 crossings` runs two corners at a time |
@@ -173,7 +173,7 @@ clean clones of the cells with the first servo and CM loops took 10.9 and 9.4 mi
 
 ![code sweep](doc/figures/code_sweep.png)
 
-The plot is from the ac bench at tt on the schematic (`make plot`).
+The plot is from the ac bench at tt on the extracted core, commit 74159c1 (`make datasheet-figures`).
 
 ## Layout
 
