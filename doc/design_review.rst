@@ -276,8 +276,13 @@ under mismatch, low costs margin only.
        from VC through the gate inverters; an estimated 0.2 to 0.4 V dip
        cuts the triodes off for about 1 us
      - medium
-     - A buffer on VC for the triode gates, inside the servo loop
-     - Not run: tran with code steps at tt and ss_cold. Open
+     - None: the servo restores VC within 1 mV in 11 to 15 us, inside the
+       1024 clocks (20.48 us at 50 MHz) before apf_ctrl raises ready. A
+       buffer on VC for the triode gates stays the remedy should a faster
+       ready be wanted
+     - ``codestep`` review run at tt and ss_cold, schematic: excursion -287
+       and -256 mV on a step from code 2 to 7, settled in 10.9 and 11.8 us;
+       ff_hot not run (Review runs, "Code steps in operation")
    * - A7
      - The b loop on the R3 mid-point adds a pole of R_M/2 and the mid-point
        capacitance, lowest at code 0

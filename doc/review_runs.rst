@@ -339,3 +339,43 @@ We note the following.
 - The b and rep CMs spread 2.2 and 3.4 mV sigma, the out CM 4.9 mV in the 29
   samples that hold; each mV moves a triode pair about 0.5 %.
 
+
+Code steps in operation
+-----------------------
+
+Bench ``codestep`` (finding A6) powers the whole circuit up at code 2, the
+code that apf_ctrl resets to, with the 1 MHz tone on, then steps the code
+pins to 7 at 30 us and to 0 at 60 us through 1 kOhm with 1 ns edges. It runs
+on the present cells, on the schematic, with
+``signoff sim review/review.toml codestep --corner CORNER --samples 0``. The
+settling time uses the bands of the tran bench (1 mV on VC, 1 mV on the b and
+out CMs averaged over a tone period, 5 mV on the rep CM) and counts from the
+start of each segment.
+
+=========================  ======  =======
+Quantity                   tt      ss_cold
+=========================  ======  =======
+Power-up at code 2 (us)    13.8    25.4
+Step 2 to 7: VC excursion  -287    -256
+(mV)
+Step 2 to 7: settling (us) 10.9    11.8
+Step 7 to 0: VC excursion  +120    +83
+(mV)
+Step 7 to 0: settling (us) 14.4    15.3
+VC settled (V)             1.4355  1.4553
+Lag at codes 2, 7, 0 (deg) 88.0,   89.7,
+                           48.3,   49.8,
+                           125.7   126.8
+=========================  ======  =======
+
+We note the following.
+
+- The switched groups' gate charge pulls VC down by about 0.26 to 0.29 V
+  when groups turn on, as finding A6 estimated, and up by 0.08 to 0.12 V when
+  they turn off. The servo brings VC back within 1 mV in 11 to 15 us.
+- Every step settles within 20.48 us, the 1024 clocks of apf_ctrl at
+  50 MHz, at both corners, so ready does not rise early after a code change.
+  The power-up at ss_cold takes 25.4 us, longer than 1024 clocks after a
+  reset released at power-up; the settling row stands in
+  ``signoff/pending`` for it.
+- ff_hot and the crossings were not run.
