@@ -352,21 +352,19 @@ settling time uses the bands of the tran bench (1 mV on VC, 1 mV on the b and
 out CMs averaged over a tone period, 5 mV on the rep CM) and counts from the
 start of each segment.
 
-=========================  ======  =======
-Quantity                   tt      ss_cold
-=========================  ======  =======
-Power-up at code 2 (us)    13.8    25.4
-Step 2 to 7: VC excursion  -287    -256
-(mV)
-Step 2 to 7: settling (us) 10.9    11.8
-Step 7 to 0: VC excursion  +120    +83
-(mV)
-Step 7 to 0: settling (us) 14.4    15.3
-VC settled (V)             1.4355  1.4553
-Lag at codes 2, 7, 0 (deg) 88.0,   89.7,
-                           48.3,   49.8,
-                           125.7   126.8
-=========================  ======  =======
+=====================================  ======  =======
+Quantity                               tt      ss_cold
+=====================================  ======  =======
+Power-up at code 2, settling (us)      13.8    25.4
+Step 2 to 7, VC excursion (mV)         -287    -256
+Step 2 to 7, settling (us)             10.9    11.8
+Step 7 to 0, VC excursion (mV)         +120    +83
+Step 7 to 0, settling (us)             14.4    15.3
+VC settled (V)                         1.4355  1.4553
+Lag at code 2 (deg)                    88.0    89.7
+Lag at code 7 (deg)                    48.3    49.8
+Lag at code 0 (deg)                    125.7   126.8
+=====================================  ======  =======
 
 We note the following.
 
