@@ -92,7 +92,8 @@ Settling at ss_cold was met with the first servo and CM loops, which the
 present ones replaced because they left 16 of the 30 mismatch samples above
 0.8 dB (worst 27.95 dB) and ran out of trim at fs. The rows of the Verilog-A
 model, the control logic and its flow have no bench yet and stand in
-`signoff/pending` with the planted faults and the datasheet. `make crossings`
+`signoff/pending` with the planted logic fault and the datasheet. The other
+planted faults and their catch are in doc/faults.rst. `make crossings`
 (doc/crossings.rst) ran once on the present cells after that CI run: the
 crossings at ff with res and cap high, at fs, sf and tt 85 C 1.71 V miss
 flatness (0.59 to 1.40 dB), and each miss stands in `signoff/pending`.
@@ -166,10 +167,10 @@ clean clones of the cells with the first servo and CM loops took 10.9 and 9.4 mi
 | `benches/` | The three benches and their posts, and `core_cap.sp` for the drawn core |
 | `python/apftools/` | Raw-file reader, response and tone measurements, gm/ID tables |
 | `review/` | Review decks and configurations: `review.toml` (`make review`), `unit.toml` (unit cell, HD3 split, replica offset), `crossings.toml` (`make crossings`) |
-| `tests/` | Unit tests of the measurement code; inputs in `tests/cases/` |
+| `tests/` | Unit tests of the measurement code, inputs in `tests/cases/`, patches of the planted faults in `tests/faults/` |
 | `layout/` | `apf_core.py`, the gdstk script that places and wires the core, and `device.tcl`, which has Magic draw one kit device |
 | `signoff/` | `apf.toml`, the locked `apf.limits.toml`, `apf_core.toml` for the drawn core, and `pending` |
-| `doc/` | Design review, design notes, review runs, gm/ID tables, figures |
+| `doc/` | Design review, design notes, review runs, planted faults, gm/ID tables, figures |
 
 ![code sweep](doc/figures/code_sweep.png)
 
