@@ -46,7 +46,7 @@ schematic. Faulted figures come from the fault run
 (``signoff run signoff/apf.toml --only faults``). Clean figures of the stab
 bench come from ``signoff sim signoff/apf.toml stab --corner CORNER
 --samples 0`` on the same cells, and those of the ac bench from the clean run
-that the fault check makes of the flatness row.
+that the fault check makes before it judges a catch.
 
 .. list-table::
    :header-rows: 1
@@ -78,19 +78,19 @@ that the fault check makes of the flatness row.
    * - fault_circuit_model
      - ac.flat_db (dB)
      - tt
-     - CLEAN_TT
+     - 0.485
      - 2.88
      - at most 0.5
    * -
      -
      - ss_cold
-     - CLEAN_SS
+     - 0.440
      - 3.01
      -
    * -
      -
      - ff_hot
-     - CLEAN_FF
+     - 0.426
      - 3.39
      -
    * - fault_layout
@@ -158,7 +158,10 @@ Cost
 ----
 
 Each fault reruns its row alone at the three corners, one corner after the
-other.
+other. The times below are from one run of ``signoff run
+signoff/apf.toml --only faults -j 3`` and one of ``signoff run
+signoff/apf_core.toml --only faults``, in which the two circuit faults ran
+side by side.
 
 .. list-table::
    :header-rows: 1
@@ -168,10 +171,16 @@ other.
      - Time
    * - fault_circuit
      - stab at tt, ss_cold and ff_hot
-     - STAB_COST
+     - 12.7 min
    * - fault_circuit_model
-     - ac at tt, ss_cold and ff_hot, after the extraction of the core
-     - AC_COST
+     - extraction of the core (30 s), then ac at tt, ss_cold and ff_hot
+     - 10.6 min
    * - fault_layout
-     - layout script, then LVS of the four cells
-     - 80 s for the whole fault check, clean LVS included
+     - layout script (1 s), then LVS of the four cells
+     - 80 s, clean LVS included
+
+Run with ``--only faults``, the check of ``signoff/apf.toml`` also starts a
+clean run of the specification rows on one core, whose ac runs include the 30
+mismatch samples. In the run above that clean run was stopped after its three
+ac corners, which is where the clean ac figures come from, so that run gave no
+verdict on the two circuit faults. The layout fault's check passed.
