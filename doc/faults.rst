@@ -103,8 +103,8 @@ that the fault check makes before it judges a catch.
 
 With fault_circuit the rep loop crosses near 100 kHz instead of 200 kHz and
 its zero now lies above the crossover. The servo loop loses margin with it
-(stab.servo_pm_deg falls from 64.2 to 39.1 deg at tt), which is a second,
-undeclared catch of the same slip.
+(stab.servo_pm_deg falls from 64.2 to 39.1 deg at tt), so the same slip also
+fails servo_pm, a row that the entry does not name.
 
 With fault_circuit_model the low band falls by about 3 dB (ac.gain_lf_db is
 -2.88 dB at tt), while f0 of the code nearest 1 MHz hardly moves (0.957 to
@@ -115,8 +115,8 @@ the rise of 1/(R_M C) that the higher VC brings.
 The servo string fault and the model
 ------------------------------------
 
-The Verilog-A model takes VC from the whole circuit, so this fault moves the
-model's f0 and flatness through VC alone. VC and the spans below are from an
+The model bench of the Verilog-A model reads VC from the whole circuit, so
+this fault reaches the model's f0 and flatness through VC alone. VC and the spans below are from an
 operating point of the ac bench's circuit (the ac deck with its code loop
 replaced by ``op`` and a print of ``v(xdut.vc)``), run by ``signoff sim
 signoff/apf.toml`` at each corner: extracted core, blocks on the schematic,
