@@ -52,6 +52,17 @@ build/model/apf.osdi: model/apf.va
 	openvaf model/apf.va -o $@
 
 # RECORDS OUTSIDE CI
+# The model records take the parameters that the model bench printed at tt
+MODEL_RUN := build/model_tt/spec/model/tt
+
+$(MODEL_RUN)/command.log: build/model/apf.osdi benches/model.py cells/*.spice benches/ac.sp build/layout/apf_core.gds
+	@mkdir -p build
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model_tt > build/model_tt.log 2>&1 || true
+	@test -f $@ || { cat build/model_tt.log; exit 1; }
+
+model-records: $(MODEL_RUN)/command.log
+	$(PYTHON) scripts/model_records.py $(MODEL_RUN)
+
 plot: build/typical/spec/table.md
 	$(PYTHON) scripts/plot_codes.py build/typical/spec/ac/tt doc/figures/code_sweep.png
 

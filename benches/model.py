@@ -119,7 +119,7 @@ def ota_deck(header: Path, netlist: Path) -> str:
         return (f"X{tag} vdd 0 {pins} {p} {n} {tag}cmc vtail enb0 enb1 enb2 {cell}\n"
                 f"V{p} {p} 0 dc 0.6 ac {0.5 if 'out' in tag else 0}\n"
                 f"V{n} {n} 0 dc 0.6 ac {0.5 if 'out' in tag else 0} 180\n"
-                f"B{tag} {tag}cmc 0 V = {{vdd-0.75}} + 1e8*(i(V{p})+i(V{n}))\n")
+                f"B{tag} {tag}cmc 0 V = {{vdd-1.15}} + 1e6*(i(V{p})+i(V{n}))\n")
     # Each slice has its outputs held at 0.6 V and its output CM set by an
     # ideal loop on the held sources; the out copies are driven on the outputs.
     text = (f"* apf_ota1 and apf_ota_slice, outputs held\n.include {header}\n"
@@ -166,13 +166,21 @@ def triode_deck(header: Path, vc: float, mims: list[tuple[float, float]]) -> str
     ])
 
 
-def model_deck(header: Path, card: str, code: int, name: str) -> str:
+def model_deck(header: Path, card: str, code: int, analyses: list[str],
+               source: str | None = None) -> str:
+    """apf_model in place of apf_top, in the ac bench's source, code drive and load."""
+    body = bench_body(keep_dut=False)
+    if source is not None:
+        body = "\n".join(source if line.split()[:1] == ["Vsp"] else line
+                         for line in body.splitlines()) + "\n"
     return (f"* apf_model at code {code}\n.include {header}\n.include schematic.spice\n"
-            + bench_body(keep_dut=False)
-            + f"{card}\nNapf vdd 0 vcm inp inn outp outn code0 code1 code2 apfm\n"
-            + control([f"pre_osdi {OSDI}", f"alterparam code={code}", "reset",
-                       "ac dec 100 100k 10meg",
-                       "let h = (v(outp)-v(outn))/(v(sp)-v(sn))", f"write {name}.raw h"]))
+            + body + f"{card}\nNapf vdd 0 vcm inp inn outp outn code0 code1 code2 apfm\n"
+            + control([f"pre_osdi {OSDI}", f"alterparam code={code}", "reset", *analyses]))
+
+
+def model_ac(name: str) -> list[str]:
+    return ["ac dec 100 100k 10meg", "let h = (v(outp)-v(outn))/(v(sp)-v(sn))",
+            f"write {name}.raw h"]
 
 
 # MEASUREMENTS
@@ -320,8 +328,8 @@ def main() -> int:
         frozen = model_card("apfm", {**parameters, "servo": 0, "vc": vc_tt})
         with ThreadPoolExecutor(max_workers=2) as pool:
             frozen_run = pool.submit(ngspice, folder, "frozen",
-                                     model_deck(header, frozen, code, "frozen"))
-            ngspice(folder, "model", model_deck(header, card, code, "model"))
+                                     model_deck(header, frozen, code, model_ac("frozen")))
+            ngspice(folder, "model", model_deck(header, card, code, model_ac("model")))
             frozen_run.result()
         model = plot(folder, "model.raw", "frequency")
         f0_model = phase_crossing(model.scale, model.vector("h"))

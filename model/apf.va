@@ -14,20 +14,21 @@ module apf_model(vdd, vss, vcm, inp, inn, outp, outn, code0, code1, code2);
     electrical lag2;      // OTA2 b slices after their pole
     electrical direct;    // OTA2 direct slice after its pole
 
-    // Defaults: model bench at tt (signoff sim ... model --corner tt), block runs
-    parameter real gu = 5.57e-6 from (0:inf);      // apf_ota1, dc sweep of vid
-    parameter real iu = 1.46e-6 from (0:inf);      // same sweep, tanh fit
-    parameter real fpl = 22.6e6 from (0:inf);      // apf_ota1 (lagged slice), ac
-    parameter real fpd = 66.0e6 from (0:inf);      // apf_ota_slice, ac
-    parameter real gou = 19.0e-9 from [0:inf);     // apf_ota1, outputs swept
-    parameter real kr = 73.1e-6 from (0:inf);      // apf_trires, VC sweep, fit
-    parameter real vtr = 1.178;                    // same fit
-    parameter real vc = 1.445;                     // apf_top, VC at code_near
+    // Defaults: the model bench at tt (build/model_tt), block runs on the
+    // schematic and the extracted core's netlist, code 2
+    parameter real gu = 9.322e-6 from (0:inf);     // apf_ota1, slope of the vid sweep
+    parameter real iu = 2.001e-6 from (0:inf);     // apf_ota1, tanh fit to 150 mV
+    parameter real fpl = 56.97e6 from (0:inf);     // apf_ota1, phase to 10 MHz
+    parameter real fpd = 129.2e6 from (0:inf);     // apf_ota_slice, phase to 10 MHz
+    parameter real gou = 154.4e-9 from [0:inf);    // apf_ota1, outputs driven
+    parameter real kr = 68.27e-6 from (0:inf);     // apf_trires, VC sweep
+    parameter real vtr = 1.1693;                   // apf_trires, same fit
+    parameter real vc = 1.4355;                    // apf_top, operating point at code 2
     parameter integer servo = 0 from [0:1];
     parameter real serr = 0.0 from (-1:inf);
-    parameter real c = 10.33e-12 from (0:inf);     // MIM on bp in the extracted core
-    parameter real cb = 0.96e-12 from [0:inf);     // wiring on bp and the devices of the b node
-    parameter real cout = 0.35e-12 from [0:inf);   // wiring on outp and the devices of the out node
+    parameter real c = 10.455e-12 from (0:inf);    // MIM on bp
+    parameter real cb = 1.285e-12 from [0:inf);    // wiring on bp, OTA1 drains, b slice gates, R3
+    parameter real cout = 277.0e-15 from [0:inf);  // wiring on outp, OTA2 drains, R4
     parameter real tau_code = 10e-9 from (0:inf);  // not measured: buffers and switches settle in ns
 
     real vbit, nset, n, gtri, ru, scale;
@@ -44,7 +45,8 @@ module apf_model(vdd, vss, vcm, inp, inn, outp, outn, code0, code1, code2);
             + 2.0 * (1 + tanh((V(code2, vss) - 0.5 * V(vdd, vss)) / vbit));
         I(active) <+ V(active) - nset;
         I(active) <+ tau_code * ddt(V(active));
-        n = V(active);
+        // Newton starts the state at 0 V, where R3 and R4 would be open
+        n = max(V(active), 0.5);
 
         // TRIODE UNIT
         if (servo == 1)
