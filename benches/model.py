@@ -24,7 +24,6 @@ from apftools.netlist import (inline_schematic, mim_instances, read_elements,  #
 CODES = range(8)
 TARGET_HZ = 1e6
 BAND_HZ = (100e3, 10e6)
-UNITS = 9              # units of a slice or a triode group, all on in the block runs
 GU_SPAN = 0.02         # V of vid for the slope at zero
 IU_SPAN = 0.15         # V of vid for the tanh fit, the largest input of the records
 POLE_BAND = (100e3, 10e6)
@@ -113,7 +112,15 @@ def near_deck(header: Path, netlist: Path, code: int, name: str) -> str:
     return top_deck(f"apf_top, extracted core: code {code}", header, netlist, analyses)
 
 
-def ota_deck(header: Path, netlist: Path) -> str:
+def code_bits(code: int) -> list[int]:
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def active_units(code: int) -> int:
+    return 2 + code
+
+
+def ota_deck(header: Path, netlist: Path, code: int) -> str:
     def held(tag, pins, cell):
         p, n = f"{tag}p", f"{tag}n"
         return (f"X{tag} vdd 0 {pins} {p} {n} {tag}cmc vtail enb0 enb1 enb2 {cell}\n"
@@ -125,8 +132,9 @@ def ota_deck(header: Path, netlist: Path) -> str:
     text = (f"* apf_ota1 and apf_ota_slice, outputs held\n.include {header}\n"
             f".include {netlist}\n.include schematic.spice\n"
             "Vdd vdd 0 {vdd}\nVrefs vrefs 0 {vdd}\nIref vrefs iref 10u\nVcm vcm 0 0.6\n"
-            "Vcode code 0 {vdd}\n"
-            "XBIAS vdd 0 iref code code code vtail enb0 enb1 enb2 apf_bias\n"
+            + "".join(f"Vcode{bit} code{bit} 0 {{vdd*{value}}}\n"
+                      for bit, value in enumerate(code_bits(code)))
+            + "XBIAS vdd 0 iref code0 code1 code2 vtail enb0 enb1 enb2 apf_bias\n"
             "Vip ip vcm dc 0 ac 0.5\nEin in vcm ip vcm -1\n"
             + held("lag", "ip in", "apf_ota1")
             + held("dir", "ip in", "apf_ota_slice")
@@ -147,12 +155,15 @@ def ota_deck(header: Path, netlist: Path) -> str:
     ])
 
 
-def triode_deck(header: Path, vc: float, mims: list[tuple[float, float]]) -> str:
-    text = (f"* apf_trires alone, all groups on, and the MIM units\n.include {header}\n"
+def triode_deck(header: Path, vc: float, code: int, mims: list[tuple[float, float]]) -> str:
+    # group enables are active low
+    text = (f"* apf_trires alone at code {code}, and the MIM units\n.include {header}\n"
             ".include schematic.spice\n"
             f"Vvc vc 0 {vc:.6g}\n"
-            "XDC p n mid vc 0 0 0 0 apf_trires\nVmid mid 0 0.6\nIdiff n p dc 1u\n"
-            "XAC ap an amid vc 0 0 0 0 apf_trires\nVamid amid 0 0.6\n"
+            + "".join(f"Venb{bit} enb{bit} 0 {{vdd*{1 - value}}}\n"
+                      for bit, value in enumerate(code_bits(code)))
+            + "XDC p n mid vc 0 enb0 enb1 enb2 apf_trires\nVmid mid 0 0.6\nIdiff n p dc 1u\n"
+            "XAC ap an amid vc 0 enb0 enb1 enb2 apf_trires\nVamid amid 0 0.6\n"
             "Vap ap 0 dc 0.6 ac 0.5\nVan an 0 dc 0.6 ac 0.5 180\n")
     for index, (width, length) in enumerate(mims):
         text += f"XM{index} m{index} 0 {MIM} w={width:g} l={length:g}\nVm{index} m{index} 0 dc 0.6 ac 1\n"
@@ -161,7 +172,7 @@ def triode_deck(header: Path, vc: float, mims: list[tuple[float, float]]) -> str
         "ac lin 1 1meg 1meg", "let ytri = -(i(Vap)-i(Van))", *lets,
         "write tri_ac.raw ytri " + " ".join(f"ym{index}" for index in range(len(mims))),
         "dc Vvc 1.0 1.8 0.005",
-        f"let ru = {UNITS}*(v(p)-v(n))/2e-6",
+        f"let ru = {active_units(code)}*(v(p)-v(n))/2e-6",
         "write tri_dc.raw ru",
     ])
 
@@ -202,7 +213,7 @@ def at(freq, values, f):
     return values[index]
 
 
-def ota_figures(folder: Path) -> dict:
+def ota_figures(folder: Path, units: int) -> dict:
     dc = plot(folder, "ota_dc.raw", "v-sweep")
     vid, isc = dc.vector("vid"), dc.vector("isc")
     slope = slope_at_zero(vid, isc, GU_SPAN)
@@ -210,11 +221,11 @@ def ota_figures(folder: Path) -> dict:
     freq = ac.scale
     omega = 2 * np.pi * 1e6
     return {
-        "gu": slope / UNITS,
-        "iu": tanh_scale(vid, isc, slope, IU_SPAN) / UNITS,
+        "gu": slope / units,
+        "iu": tanh_scale(vid, isc, slope, IU_SPAN) / units,
         "fpl": single_pole(freq, ac.vector("lag"), *POLE_BAND),
         "fpd": single_pole(freq, ac.vector("direct"), *POLE_BAND),
-        "gou": float(ac.vector("ylag")[0].real) / UNITS,
+        "gou": float(ac.vector("ylag")[0].real) / units,
         "cin_lag": float(at(freq, ac.vector("yin"), 1e6).imag) / omega,
         "cout_lag": float(at(freq, ac.vector("ylag"), 1e6).imag) / omega,
         "cout_dir": float(at(freq, ac.vector("ydir"), 1e6).imag) / omega,
@@ -256,13 +267,8 @@ def main() -> int:
         if not sizes:
             raise MeasurementError(f"no {MIM} on bp in the netlist")
 
-        # CODE SWEEP BESIDE THE SLICES
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            sweep = pool.submit(ngspice, folder, "top_codes", code_sweep_deck(header, netlist))
-            ngspice(folder, "ota", ota_deck(header, netlist))
-            sweep.result()
-        ota = ota_figures(folder)
-
+        # CODE SWEEP
+        ngspice(folder, "top_codes", code_sweep_deck(header, netlist))
         f0_by_code = {}
         for code in CODES:
             data = plot(folder, f"top_code{code}.raw", "frequency")
@@ -273,12 +279,18 @@ def main() -> int:
             raise MeasurementError("no code crosses -90 deg from 0.3 to 3 MHz")
         code = nearest_code(f0_by_code, TARGET_HZ)
 
-        # CODE_NEAR HERE AND AT TT
+        # CODE_NEAR HERE AND AT TT, THE SLICES AT CODE_NEAR
+        # The off units' gates and drains load b and out less than the on
+        # ones, so the slices are measured at code_near and not all on.
         with ThreadPoolExecutor(max_workers=2) as pool:
             typical_run = pool.submit(ngspice, folder, "tt_op",
                                       near_deck(header_tt, netlist, code, "tt"))
-            ngspice(folder, "near", near_deck(header, netlist, code, "near"))
+            near_run = pool.submit(ngspice, folder, "near",
+                                   near_deck(header, netlist, code, "near"))
             typical_run.result()
+            ngspice(folder, "ota", ota_deck(header, netlist, code))
+            near_run.result()
+        ota = ota_figures(folder, active_units(code))
         vc = op_value(folder / "near_op.raw", "vc")
         vc_tt = op_value(folder / "tt_op.raw", "vc")
         near = plot(folder, "near_ac.raw", "frequency")
@@ -287,7 +299,7 @@ def main() -> int:
             raise MeasurementError(f"near_ac.raw: code {code} does not cross -90 deg")
 
         # TRIODE UNIT AND MIM AT THIS VC
-        ngspice(folder, "tri", triode_deck(header, vc, sizes))
+        ngspice(folder, "tri", triode_deck(header, vc, code, sizes))
         tri = plot(folder, "tri_dc.raw", "v-sweep")
         window = (min(vc, vc_tt) - VC_MARGIN, max(vc, vc_tt) + VC_MARGIN)
         kr, vtr = triode_fit(tri.scale, 1 / tri.vector("ru"), window)
