@@ -129,7 +129,7 @@ def ota_deck(header: Path, netlist: Path, code: int) -> str:
                 f"B{tag} {tag}cmc 0 V = {{vdd-1.15}} + 1e6*(i(V{p})+i(V{n}))\n")
     # Each slice has its outputs held at 0.6 V and its output CM set by an
     # ideal loop on the held sources; the out copies are driven on the outputs.
-    text = (f"* apf_ota1 and apf_ota_slice, outputs held\n.include {header}\n"
+    text = (f"* apf_ota1 and apf_ota_slice at code {code}, outputs held\n.include {header}\n"
             f".include {netlist}\n.include schematic.spice\n"
             "Vdd vdd 0 {vdd}\nVrefs vrefs 0 {vdd}\nIref vrefs iref 10u\nVcm vcm 0 0.6\n"
             + "".join(f"Vcode{bit} code{bit} 0 {{vdd*{value}}}\n"

@@ -1207,3 +1207,59 @@ servo's string ratio sets (it leans towards ff_hot for the noise there).
 The schematic and the stab bench's copy of C list nine units of 23.95 um a
 side. The b_cap and b_cap_n band of ``signoff/apf_core.toml`` (9.85 to
 13.0 pF) holds this C too.
+
+Verilog-A model
+===============
+
+The model bench (``benches/model.py``) takes every parameter of
+``model/apf.va`` from block runs at its own corner and compares the model's
+f0 with that of the whole circuit at the code nearest 1 MHz. The entries
+below are the failures met while it was built.
+
+Cells missing beside the netlist
+--------------------------------
+
+The first whole-circuit deck of the bench stopped on an unknown subckt
+apf_cmfb_b. The netlist that signoff hands to a command bench holds the
+listed cells alone, and apf_cmfb_b, apf_cmfb_out and apf_cmfb_rep share the
+file of the listed apf_cmfb without being listed. A deck bench gets them
+because signoff inlines its include chain.
+
+Fix: the bench inlines ``cells/apf_top.spice`` with its includes and drops
+every subckt that the netlist already defines, so the core stays extracted
+and the other blocks come from their schematics.
+
+A stiff CM loop in the slice deck
+---------------------------------
+
+The slices are measured with their outputs held at 0.6 V and the output CM
+set by an ideal loop on the held sources' currents. With a gain of 1e8 V/A
+about vdd - 0.75 V, every point of the vid sweep fell back to gmin stepping
+at tt and one sweep took minutes.
+
+Fix: a gain of 1e6 V/A about vdd - 1.15 V, near the 0.64 V that the loop
+settles to. The sweep converges directly, the held sources carry less than
+0.2 uA of CM current, and gu is unchanged to four digits.
+
+The model's code state at the first iteration
+---------------------------------------------
+
+Newton starts the model's code state at 0 V, where R3 and R4 are open and
+ngspice warned of a singular matrix at outp. The conductances now take the
+number of active units as at least 0.5.
+
+Off units counted as on
+-----------------------
+
+With the slices and the triode group measured all on, the model's f0 came
+out 1.7 % below the transistors at tt, 0.8 % at ss_cold and 2.2 % at ff_hot.
+An off unit still hangs its pair gates on b (OTA2's b slices) and its drains
+on out, but its tail floats behind the open switch, so its gates load b far
+less than those of an on unit. The all-on runs therefore counted the gates
+of five extra units a slice at code 2.
+
+Fix: the slice and triode block runs are made at code_near. At tt cb fell
+from 1.285 to 1.147 pF and cout from 277 to 234 fF, and the model's f0 moved
+to within 0.23 % of the transistors. Because cb and cout hold at code_near,
+the model's f0 at the other codes (``doc/model_records.rst``) carries the
+loading of code_near.
