@@ -15,20 +15,20 @@ module apf_model(vdd, vss, vcm, inp, inn, outp, outn, code0, code1, code2);
     electrical direct;    // OTA2 direct slice after its pole
 
     // Defaults: the model bench at tt (build/model_tt), block runs on the
-    // schematic and the extracted core's netlist, code 2
+    // schematic and the extracted core's netlist, all at code 2
     parameter real gu = 9.322e-6 from (0:inf);     // apf_ota1, slope of the vid sweep
     parameter real iu = 2.001e-6 from (0:inf);     // apf_ota1, tanh fit to 150 mV
     parameter real fpl = 56.97e6 from (0:inf);     // apf_ota1, phase to 10 MHz
-    parameter real fpd = 129.2e6 from (0:inf);     // apf_ota_slice, phase to 10 MHz
+    parameter real fpd = 129.3e6 from (0:inf);     // apf_ota_slice, phase to 10 MHz
     parameter real gou = 154.4e-9 from [0:inf);    // apf_ota1, outputs driven
-    parameter real kr = 68.27e-6 from (0:inf);     // apf_trires, VC sweep
-    parameter real vtr = 1.1693;                   // apf_trires, same fit
+    parameter real kr = 68.34e-6 from (0:inf);     // apf_trires, VC sweep
+    parameter real vtr = 1.1694;                   // apf_trires, same fit
     parameter real vc = 1.4355;                    // apf_top, operating point at code 2
     parameter integer servo = 0 from [0:1];
     parameter real serr = 0.0 from (-1:inf);
     parameter real c = 10.455e-12 from (0:inf);    // MIM on bp
-    parameter real cb = 1.285e-12 from [0:inf);    // wiring on bp, OTA1 drains, b slice gates, R3
-    parameter real cout = 277.0e-15 from [0:inf);  // wiring on outp, OTA2 drains, R4
+    parameter real cb = 1.147e-12 from [0:inf);    // wiring on bp, OTA1 drains, b slice gates, R3
+    parameter real cout = 234.2e-15 from [0:inf);  // wiring on outp, OTA2 drains, R4
     parameter real tau_code = 10e-9 from (0:inf);  // not measured: buffers and switches settle in ns
 
     real vbit, nset, n, gtri, ru, scale;

@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -51,9 +52,11 @@ def record_thd(folder, header, card, code):
     return rows
 
 
-def record_codes(folder, header, card):
+def record_codes(folder, header, card, run):
     rows = []
     for code in CODES:
+        transistors = plot(run, f"top_code{code}.raw", "frequency")
+        f0_transistors = phase_crossing(transistors.scale, transistors.vector("h"))
         name = f"code{code}"
         ngspice(folder, name, model_deck(header, card, code, model_ac(name)))
         data = plot(folder, f"{name}.raw", "frequency")
@@ -62,7 +65,7 @@ def record_codes(folder, header, card):
             raise MeasurementError(f"{name}.raw: no -90 deg point from 100 kHz to 10 MHz")
         phase = np.degrees(np.unwrap(np.angle(data.vector("h"))))
         phase_1mhz = float(np.interp(np.log(TONE_HZ), np.log(data.scale), phase))
-        rows.append((code, f0, phase_1mhz))
+        rows.append((code, f0, phase_1mhz, f0_transistors))
     return rows
 
 
@@ -134,7 +137,7 @@ def main(argv=None) -> int:
     records = {}
     failures = []
     for key, work in (("thd", lambda: record_thd(folder, header, card, code)),
-                      ("codes", lambda: record_codes(folder, header, card)),
+                      ("codes", lambda: record_codes(folder, header, card, args.run)),
                       ("servo", lambda: record_servo(folder, header, parameters, code))):
         try:
             records[key] = work()
@@ -166,8 +169,13 @@ def main(argv=None) -> int:
         figure(args.figures / "model_codes.png", [r[0] for r in rows],
                [r[1] / 1e6 for r in rows], "code", "f0, MHz", f"f0 against code, model, tt ({run_name})")
         text += ["Code range", "----------", "",
-                 table(["Code", "f0 (MHz)", "Phase at 1 MHz (deg)"],
-                       [(c, f"{f / 1e6:.4f}", f"{p:.1f}") for c, f, p in rows]), "",
+                 "The transistors' f0 is the bench's code sweep of the whole circuit with the "
+                 "extracted core (0.3 to 3 MHz, so a code outside reads as a dash). The model's "
+                 f"cb and cout are those of code {code}, so it carries that code's gate and "
+                 "drain loading at every code.", "",
+                 table(["Code", "f0 (MHz)", "Phase at 1 MHz (deg)", "f0, transistors (MHz)"],
+                       [(c, f"{f / 1e6:.4f}", f"{p:.1f}", "-" if t is None else f"{t / 1e6:.4f}")
+                        for c, f, p, t in rows]), "",
                  ".. image:: figures/model_codes.png", ""]
     if "servo" in records:
         rows = records["servo"]
@@ -181,7 +189,11 @@ def main(argv=None) -> int:
                  ".. image:: figures/model_servo.png", ""]
     if failures:
         text += ["Failed records", "--------------", ""] + [f"- {line}" for line in failures] + [""]
-    args.doc.write_text("\n".join(text))
+    wrapped = []
+    for block in text:
+        plain = block and not block.startswith(("=", "-", ".. ", "- ")) and "\n" not in block
+        wrapped.append(textwrap.fill(block, 78) if plain and len(block) > 78 else block)
+    args.doc.write_text("\n".join(wrapped))
     print(f"model_records: wrote {args.doc}")
     return 1 if failures else 0
 

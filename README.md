@@ -90,9 +90,10 @@ flatness at tt by 15 mdB and noise at ff_hot by 0.09 nV/rtHz.
 
 Settling at ss_cold was met with the first servo and CM loops, which the
 present ones replaced because they left 16 of the 30 mismatch samples above
-0.8 dB (worst 27.95 dB) and ran out of trim at fs. The rows of the Verilog-A
-model, the control logic and its flow have no bench yet and stand in
-`signoff/pending` with the planted faults and the datasheet. `make crossings`
+0.8 dB (worst 27.95 dB) and ran out of trim at fs. The Verilog-A model and
+its bench came after that CI run (see "Verilog-A model" below). The control
+logic and its flow have no bench yet and stand in `signoff/pending` with the
+planted faults and the datasheet. `make crossings`
 (doc/crossings.rst) ran once on the present cells after that CI run: the
 crossings at ff with res and cap high, at fs, sf and tt 85 C 1.71 V miss
 flatness (0.59 to 1.40 dB), and each miss stands in `signoff/pending`.
@@ -123,6 +124,7 @@ Longer records, not run by CI:
 | `make plot` | `doc/figures/code_sweep.png` from the tt run of the ac bench (needs matplotlib, which `.ci/run` does not install) |
 | `make review` | The review runs of `doc/design_review.rst`, with a 30-sample mismatch run that takes each sample apart, recorded in `doc/review_runs.rst` |
 | `make doc/layout.png` | The picture of the drawn core below (needs matplotlib) |
+| `make model-records` | THD against amplitude, f0 and phase over the code range, and flatness against servo error, all on the model with the tt parameters of the model bench, recorded in `doc/model_records.rst` (runs the model bench at tt first if its run folder is missing or stale; needs matplotlib) |
 | `make crossings` | ac, tran and stab once at each crossing of the specification's ranges (`review/crossings.toml`), recorded in `doc/crossings.rst`; `make -j2 crossings` runs two corners at a time |
 
 ## Pins
@@ -147,6 +149,7 @@ through 1 kOhm, and adds wire-load estimates (30 fF on b, 20 fF on out and rep,
 |---|---|
 | `benches/ac.sp` with `benches/ac_post.py` | f0 at every code (the -90 deg point of out over source), code_near, f0_near_mhz, flat_db (largest abs(20 log10 \|H\|) from 100 kHz to 10 MHz) and noise_nv (.noise at 1 MHz referred to the differential source) at code_near |
 | `benches/tran.sp` with `benches/tran_post.py` | power-up from 0 V with the 1 MHz tone on at code_near: settle_us, gain_db, lag_deg, thd_pct and hd2..hd9; settle_us at codes 0 and 7; idd_ua at code 7, settled, no tone |
+| `benches/model.py` (command) | block runs and the whole circuit at code_near, then the model: the model's parameters, f0_tran_mhz, f0_model_mhz, f0_err_pct and frozen_flat_db (see "Verilog-A model") |
 | `benches/stab.sp` | servo_pm_deg at every code and of the string's V-to-I loop, cmfb_pm_deg of the b, out and rep loops at codes 0 and 7, by a Tian probe between blocks |
 
 The settling band is 1 mV on VC, 1 mV on the b and out CMs averaged over one
@@ -162,6 +165,7 @@ clean clones of the cells with the first servo and CM loops took 10.9 and 9.4 mi
 
 | Path | Contents |
 |---|---|
+| `model/` | `apf.va`, the Verilog-A model (`make model` compiles it to `build/model/apf.osdi`) |
 | `cells/` | One block a file: apf_ota, apf_trires, apf_cmfb, apf_replica, apf_servo, apf_bias, apf_core, apf_top |
 | `benches/` | The three benches and their posts, and `core_cap.sp` for the drawn core |
 | `python/apftools/` | Raw-file reader, response and tone measurements, gm/ID tables |
@@ -174,6 +178,85 @@ clean clones of the cells with the first servo and CM loops took 10.9 and 9.4 mi
 ![code sweep](doc/figures/code_sweep.png)
 
 The plot is from the ac bench at tt on the schematic (`make plot`).
+
+## Verilog-A model
+
+`model/apf.va` holds module `apf_model` for OpenVAF, continuous time only.
+`make model` compiles it into `build/model/apf.osdi`, which `signoff/apf.toml`
+loads in every run. In ngspice it is an OSDI device:
+
+```
+.model apfm apf_model gu=9.322e-6 vc=1.4355
+Napf vdd vss vcm inp inn outp outn code0 code1 code2 apfm
+```
+
+The model follows the circuit. n = 2 + b0 + 2 b1 + 4 b2 units are active,
+each bit being a tanh step of V(codeK, vss) about V(vdd, vss)/2, and n
+follows the pins through a lag of tau_code. OTA1 (one slice with the pole fpl)
+drives b, where n triode units a side return to a mid-point at vcm and c + cb
+return to vss. OTA2 drives out from two lagged slices on b and the direct
+slice (pole fpd) on the input with its leads crossed, into n triode units and
+cout. A unit delivers iu tanh(gu vid/iu) into each side and loads it with gou.
+With the poles ignored, H = k(2k/(1 + s tau) - 1) with k = 2 gu R_u and
+tau = R_u c/n, so f0 = n/(2 pi R_u c). outp and outn sit at vcm (the CM loops
+are ideal), the code pins draw no current, and vdd and vss only set the
+threshold.
+
+| Pin | Meaning |
+|---|---|
+| vdd, vss | code threshold only |
+| vcm | mid-point of R3 and R4, and the output CM |
+| inp, inn | differential input |
+| outp, outn | differential output |
+| code0..code2 | code bits, no current |
+
+| Parameter | Unit | Meaning | Default (tt) |
+|---|---|---|---|
+| gu | S | short-circuit current into a side per volt of vid, per active unit | 9.322e-6 |
+| iu | A | large-signal scale of a unit | 2.001e-6 |
+| fpl | Hz | pole of a lagged slice (OTA1, OTA2's b slices) | 56.97e6 |
+| fpd | Hz | pole of the direct slice | 129.3e6 |
+| gou | S | output conductance per active unit and side | 154.4e-9 |
+| kr, vtr | S/V, V | triode unit conductance kr (vc - vtr), side to mid-point | 68.34e-6, 1.1694 |
+| vc | V | triode gate voltage | 1.4355 |
+| servo | | 0: R_u from vc, 1: R_u = (1 + serr)/(2 gu) | 0 |
+| serr | | servo error, a fraction | 0 |
+| c | F | integrating capacitance a side on b (MIM) | 10.455e-12 |
+| cb | F | other capacitance a side on b | 1.147e-12 |
+| cout | F | the IP's own capacitance on each output | 234.2e-15 |
+| tau_code | s | lag of n behind the code pins | 10e-9 |
+
+The model bench (`benches/model.py`, a command bench over apf_core extracted
+and apf_cmfb, apf_servo and apf_bias) measures every parameter at its own
+corner. It finds code_near with a code sweep of the whole circuit (the ac
+bench's source, code drive and load, 0.3 to 3 MHz), then reads VC and f0 of
+the transistors at code_near and VC at tt (with a tt kit header built the same
+way as signoff's). At code_near it measures gu, iu, fpl, fpd, gou and the
+slices' gate and drain capacitance on apf_ota1 and apf_ota_slice alone (vtail
+from apf_bias, outputs held at 0.6 V), and fits kr and vtr to a VC sweep of
+apf_trires. c and the wiring part of cb and cout are read from the extracted
+netlist, and the MIM units are simulated at the corner. The model then runs
+in the ac bench's source and load with vc from the whole circuit (f0_err_pct)
+and with vc frozen at the VC of tt (frozen_flat_db, reported only).
+
+Runs of `signoff sim signoff/apf.toml model --corner X --samples 0 -j 1`,
+code 2 at every corner:
+
+| Corner | f0, transistors (MHz) | f0, model (MHz) | f0_err_pct | flat_db, transistors | flat_db, model | frozen_flat_db |
+|---|---|---|---|---|---|---|
+| tt | 0.957 | 0.954 | 0.28 | 0.486 | 0.404 | 0.404 |
+| ss_cold | 0.937 | 0.933 | 0.38 | 0.440 | 0.366 | 2.446 |
+| ff_hot | 0.972 | 0.974 | 0.22 | 0.426 | 0.439 | 2.214 |
+
+The model_f0 row (at most 5 %) is met at every corner. With VC frozen at its
+tt value, R_u is 10 % high at ss_cold and 8 % low at ff_hot, and the gain
+moves by more than 2 dB, which is what the servo removes. A run takes 2.3 to 2.7 minutes of wall
+time on this machine, most of it the code sweep of the whole circuit, with at
+most two ngspice processes at a time.
+
+The model's THD at 1 MHz and 100 mVpp is 0.76 % at tt against 0.75 % of
+the transistors (tran bench). Records on the model are in
+`doc/model_records.rst`.
 
 ## Layout
 
