@@ -7,8 +7,9 @@ module apf_model(vdd, vss, vcm, inp, inn, outp, outn, code0, code1, code2);
     inout vdd, vss, vcm, inp, inn, outp, outn, code0, code1, code2;
     electrical vdd, vss, vcm, inp, inn, outp, outn, code0, code1, code2;
 
-    // internal states, 1 Ohm to ground each
     electrical bp, bn;    // b nodes
+
+    // states, each on 1 Ohm to ground
     electrical active;    // number of active units, in volts
     electrical lag1;      // OTA1 slice after its pole
     electrical lag2;      // OTA2 b slices after their pole
