@@ -25,7 +25,7 @@ build/typical/spec/table.md: cells/*.spice $(BENCHES:%=benches/%.sp) benches/*.p
 # TESTS AND SIGN-OFF
 test: unit signoff pending
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout model

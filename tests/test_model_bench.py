@@ -46,8 +46,10 @@ def test_bench_needs_signoffs_environment():
 @pytest.mark.skipif(not Path(KIT).is_dir(), reason="the SKY130 kit is not installed")
 @pytest.mark.skipif(not (ROOT / "build" / "model" / "apf.osdi").is_file(),
                     reason="make model has not run")
-@pytest.mark.parametrize("damage", ["no temp", "netlist without core", "truncated netlist"])
-def test_bench_fails_on_garbled_input(tmp_path, damage):
+@pytest.mark.parametrize("damage, says", [
+    ("no temp", "no .temp"), ("netlist without core", "no subckt apf_core"),
+    ("truncated netlist", "no .ends")])
+def test_bench_fails_on_garbled_input(tmp_path, damage, says):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text(HEADER.replace(".temp 27\n", "") if damage == "no temp" else HEADER)
@@ -59,7 +61,7 @@ def test_bench_fails_on_garbled_input(tmp_path, damage):
     netlist.write_text(text)
     result = run(BENCH, corner_env(tmp_path, header, netlist))
     assert result.returncode != 0
-    assert result.stderr.startswith("model: ")
+    assert result.stderr.startswith("model: ") and says in result.stderr
     assert "f0_err_pct" not in result.stdout
 
 
