@@ -158,7 +158,7 @@ def main(argv=None) -> int:
     if "thd" in records:
         rows = records["thd"]
         figure(args.figures / "model_thd.png", [r[0] for r in rows], [r[1] for r in rows],
-               "input, mVpp differential", "THD, %", f"THD at 1 MHz, model, tt ({run_name})")
+               "input, mVpp differential", "THD, %", f"THD at 1 MHz\nmodel, tt parameters of {run_name}")
         text += ["THD at 1 MHz", "------------", "",
                  "Transient from the operating point, 1 kOhm a side, "
                  f"{SETTLE_PERIODS} periods of settling and {MEASURE_PERIODS} measured.", "",
@@ -167,7 +167,7 @@ def main(argv=None) -> int:
     if "codes" in records:
         rows = records["codes"]
         figure(args.figures / "model_codes.png", [r[0] for r in rows],
-               [r[1] / 1e6 for r in rows], "code", "f0, MHz", f"f0 against code, model, tt ({run_name})")
+               [r[1] / 1e6 for r in rows], "code", "f0, MHz", f"f0 against code\nmodel, tt parameters of {run_name}")
         text += ["Code range", "----------", "",
                  "The transistors' f0 is the bench's code sweep of the whole circuit with the "
                  "extracted core (0.3 to 3 MHz, so a code outside reads as a dash). The model's "
@@ -181,7 +181,7 @@ def main(argv=None) -> int:
         rows = records["servo"]
         figure(args.figures / "model_servo.png", [100 * r[0] for r in rows],
                [r[1] for r in rows], "servo error, %", "flatness, dB",
-               f"flatness against servo error, model, tt ({run_name})")
+               f"flatness against servo error\nmodel, tt parameters of {run_name}")
         text += ["Flatness against servo error", "----------------------------", "",
                  "The servo is ideal (servo = 1) and sets R_u = (1 + serr)/(2 g_u).", "",
                  table(["serr (%)", "Flatness (dB)"],
