@@ -166,7 +166,8 @@ def triode_deck(header: Path, vc: float, code: int, mims: list[tuple[float, floa
             "XAC ap an amid vc 0 enb0 enb1 enb2 apf_trires\nVamid amid 0 0.6\n"
             "Vap ap 0 dc 0.6 ac 0.5\nVan an 0 dc 0.6 ac 0.5 180\n")
     for index, (width, length) in enumerate(mims):
-        text += f"XM{index} m{index} 0 {MIM} w={width:g} l={length:g}\nVm{index} m{index} 0 dc 0.6 ac 1\n"
+        text += (f"XM{index} m{index} 0 {MIM} w={width:g} l={length:g}\n"
+                 f"Vm{index} m{index} 0 dc 0.6 ac 1\n")
     lets = [f"let ym{index} = -i(Vm{index})" for index in range(len(mims))]
     return text + control([
         "ac lin 1 1meg 1meg", "let ytri = -(i(Vap)-i(Van))", *lets,
