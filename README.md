@@ -190,15 +190,15 @@ loads in every run. In ngspice it is an OSDI device:
 Napf vdd vss vcm inp inn outp outn code0 code1 code2 apfm
 ```
 
-The model follows the circuit. n = 2 + b0 + 2 b1 + 4 b2 units are active,
-each bit being a tanh step of V(codeK, vss) about V(vdd, vss)/2, and n
-follows the pins through a lag of tau_code. OTA1 (one slice with the pole fpl)
-drives b, where n triode units a side return to a mid-point at vcm and c + cb
-return to vss. OTA2 drives out from two lagged slices on b and the direct
-slice (pole fpd) on the input with its leads crossed, into n triode units and
-cout. A unit delivers iu tanh(gu vid/iu) into each side and loads it with gou.
-With the poles ignored, H = k(2k/(1 + s tau) - 1) with k = 2 gu R_u and
-tau = R_u c/n, so f0 = n/(2 pi R_u c). outp and outn sit at vcm (the CM loops
+The model follows the circuit. n = 2 + b0 + 2 b1 + 4 b2 units are active, each
+bit being a tanh step of V(codeK, vss) about V(vdd, vss)/2, and n follows the
+pins through a lag of tau_code. OTA1 (one slice with the pole fpl) drives b,
+where n triode units a side return to a mid-point at vcm and c + cb return to
+vss. OTA2 drives out from two lagged slices on b and the direct slice (pole
+fpd) on the input with its leads crossed, into n triode units and cout. A unit
+delivers iu tanh(gu vid/iu) into each side and loads it with gou. With the
+poles ignored, H = k(2k/(1 + s tau) - 1) with k = 2 gu R_u and tau = R_u (c +
+cb)/n, so f0 = n/(2 pi R_u (c + cb)). outp and outn sit at vcm (the CM loops
 are ideal), the code pins draw no current, and vdd and vss only set the
 threshold.
 
