@@ -25,7 +25,7 @@ build/typical/spec/table.md: cells/*.spice $(BENCHES:%=benches/%.sp) benches/*.p
 # TESTS AND SIGN-OFF
 test: unit rtl signoff pending
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout model
@@ -75,6 +75,17 @@ datasheet-figures: build/layout/apf_core.gds
 	done
 	$(PYTHON) scripts/plot_codes.py build/datasheet/tt/spec/ac/tt doc/figures/code_sweep.png "code sweep at tt, $(DATASHEET_SOURCE)"
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet "$(DATASHEET_SOURCE)" --out doc
+
+# The model records take the parameters that the model bench printed at tt
+MODEL_RUN := build/model_tt/spec/model/tt
+
+$(MODEL_RUN)/command.log: build/model/apf.osdi benches/model.py cells/*.spice benches/ac.sp build/layout/apf_core.gds
+	@mkdir -p build
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model_tt > build/model_tt.log 2>&1 || true
+	@test -f $@ || { cat build/model_tt.log; exit 1; }
+
+model-records: $(MODEL_RUN)/command.log
+	$(PYTHON) scripts/model_records.py $(MODEL_RUN)
 
 doc/layout.png: build/layout/apf_core.gds scripts/layout_png.py
 	$(PYTHON) scripts/layout_png.py $< apf_core $@ 5 150
