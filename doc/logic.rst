@@ -83,8 +83,10 @@ Both tests run in the ``ctrl`` bench (``benches/ctrl.py``), which prints
 - The planted fault ``tests/faults/ready_early.patch`` makes ready rise after
   1023 clocks. The bench then fails every rise check.
 
-Figures from ``signoff sim signoff/apf.toml ctrl --corner tt`` at commit
-fefdf81, with the model of commit 1f1da5d at its default parameters:
+Figures from ``signoff sim signoff/apf.toml ctrl --corner tt`` on the model
+at its default parameters, with tau_code = 2.7 us standing for the servo's
+recovery after a code step (a run of the merged tree, the commit that set
+tau_code):
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +101,10 @@ fefdf81, with the model of commit 1f1da5d at its default parameters:
      - 0
      - 0
    * - Largest lag difference, transient against ac
-     - 0.30 deg
+     - 0.50 deg
      - 2 deg
    * - Smallest lag step between adjacent codes, ac
-     - 3.94 deg (codes 6 and 7)
+     - 5.11 deg (codes 6 and 7)
      - at least 3 deg
 
 The same bench on a copy with the planted fault applied gave failures = 9

@@ -30,7 +30,9 @@ module apf_model(vdd, vss, vcm, inp, inn, outp, outn, code0, code1, code2);
     parameter real c = 10.455e-12 from (0:inf);    // MIM on bp
     parameter real cb = 1.147e-12 from [0:inf);    // wiring on bp, OTA1 drains, b slice gates, R3
     parameter real cout = 234.2e-15 from [0:inf);  // wiring on outp, OTA2 drains, R4
-    parameter real tau_code = 10e-9 from (0:inf);  // not measured: buffers and switches settle in ns
+    // Review run codestep at ss_cold: VC back within 1 mV of a 256 to 287 mV
+    // excursion 12 to 15 us after a code step, about five time constants
+    parameter real tau_code = 2.7e-6 from (0:inf);
 
     real vbit, nset, n, gtri, ru, scale;
     real vid, vb;

@@ -229,7 +229,7 @@ threshold.
 | c | F | integrating capacitance a side on b (MIM) | 10.455e-12 |
 | cb | F | other capacitance a side on b | 1.147e-12 |
 | cout | F | the IP's own capacitance on each output | 234.2e-15 |
-| tau_code | s | lag of n behind the code pins | 10e-9 |
+| tau_code | s | lag of n behind the code pins, standing for the servo's recovery after a code step (review run codestep) | 2.7e-6 |
 
 The model bench (`benches/model.py`, a command bench over apf_core extracted
 and apf_cmfb, apf_servo and apf_bias) measures every parameter at its own
