@@ -83,10 +83,9 @@ Both tests run in the ``ctrl`` bench (``benches/ctrl.py``), which prints
 - The planted fault ``tests/faults/ready_early.patch`` makes ready rise after
   1023 clocks. The bench then fails every rise check.
 
-Figures from ``signoff sim signoff/apf.toml ctrl --corner tt`` on the model
-at its default parameters, with tau_code = 2.7 us standing for the servo's
-recovery after a code step (a run of the merged tree, the commit that set
-tau_code):
+Figures from ``signoff sim signoff/apf.toml ctrl --corner tt``, run on the
+tree of commit a02fb2b, where tau_code = 2.7 us stands for the
+servo's recovery after a code step:
 
 .. list-table::
    :header-rows: 1
