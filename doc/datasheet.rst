@@ -123,3 +123,209 @@ Operating conditions
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and
 capacitors low).
+
+Results
+-------
+
+The transistor figures are from ``signoff run signoff/apf.toml`` in the
+clean-clone CI run of commit 2523562; the cells have not changed since. The
+ac and tran benches simulate the core as extracted from its layout (Magic,
+capacitance only) with the bias, the servo and the CM loops on the schematic.
+The stab bench joins the blocks itself and runs every block on the schematic.
+The model figures are from the model bench (``signoff sim signoff/apf.toml
+model``) at each corner, and the logic figures from the ctrl and flow benches
+(``doc/logic.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+   * - f0 of the code nearest 1 MHz
+     - 0.85 to 1.15 MHz
+     - 0.957
+     - 0.937
+     - 0.972
+     - extracted
+   * - f0 at code 0, tt
+     - at most 0.5 MHz
+     - 0.492
+     -
+     -
+     - extracted
+   * - f0 at code 7, tt
+     - at least 2 MHz
+     - 2.017
+     -
+     -
+     - extracted
+   * - Flatness, 100 kHz to 10 MHz
+     - at most 0.5 dB
+     - 0.485
+     - 0.440
+     - 0.426
+     - extracted
+   * - Flatness over 30 mismatch samples, tt
+     - at most 0.8 dB
+     - 0.29 to 1.34, 8 of 30 above
+     -
+     -
+     - extracted
+   * - Input-referred noise at 1 MHz
+     - at most 90 nV/rtHz
+     - 74.0
+     - 60.1
+     - 89.9
+     - extracted
+   * - THD at 1 MHz, 100 mVpp
+     - at most 1 %
+     - 0.75
+     - 1.19
+     - 0.65
+     - extracted
+   * - Gain of the 1 MHz tone after power-up
+     - -0.5 to 0.5 dB
+     - 0.23
+     - -0.01
+     - -0.16
+     - extracted
+   * - Lag of the 1 MHz tone after power-up
+     - 82 to 99.3 deg
+     - 93.0
+     - 94.2
+     - 92.0
+     - extracted
+   * - Servo phase margin, worst code
+     - at least 55 deg
+     - 64.2
+     - 66.9
+     - 59.6
+     - schematic
+   * - CM loop phase margin, worst loop
+     - at least 55 deg
+     - 62.2
+     - 61.5
+     - 61.0
+     - schematic
+   * - Settling from power-up, worst code
+     - at most 20 us
+     - 17.9
+     - 28.6
+     - 19.8
+     - extracted
+   * - Supply current at code 7, tt
+     - at most 300 uA
+     - 284.7
+     -
+     -
+     - extracted
+   * - Model f0 against the transistors
+     - at most 5 %
+     - 0.28
+     - 0.38
+     - 0.22
+     - model and extracted
+   * - Flatness with the servo frozen at the tt VC (not judged)
+     -
+     - 0.40
+     - 2.45
+     - 2.21
+     - model
+   * - Failed checks of apf_ctrl's bench around the model
+     - 0
+     - 0
+     -
+     -
+     - logic and model
+   * - Unknown outputs after reset (Icarus)
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - Setup and hold slack after routing, slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 13.36 and 0.163
+     -
+     -
+     - routed logic
+   * - Violations after detailed routing
+     - 0
+     - 0
+     -
+     -
+     - routed logic
+
+Stretch rows: flatness within 0.25 dB is not met at any corner (0.426 to
+0.485 dB), and noise within 60 nV/rtHz is not met either (60.1 to 89.9).
+
+The frozen-servo row shows what the servo buys. With VC held where the servo
+puts it at tt, the triode law of each corner moves R_u by +10 % at ss_cold
+and -7 % at ff_hot against the value the servo sets there (model bench
+parameters kr and vtr), and the response ripples by more than 2 dB.
+
+Code table
+----------
+
+f0 of every code and the input-referred noise at 1 MHz, from the ac bench at
+each corner on the extracted core. The noise limit applies at the code
+nearest 1 MHz only.
+
+.. include:: code_table.rst
+
+Curves
+------
+
+.. image:: figures/code_sweep.png
+
+.. image:: figures/flatness_corners.png
+
+.. image:: figures/noise_codes.png
+
+The THD record is of the model (``make model-records``), whose pair
+compression is fitted to apf_ota1 at tt. At 100 mVpp it gives 0.76 % against
+0.75 % on the transistors.
+
+.. image:: figures/model_thd.png
+
+Layout and area
+---------------
+
+The drawn core (two OTAs, the triode network, the replica and the capacitors)
+is 0.153 mm2, with zero DRC errors in KLayout's deck and in Magic's full
+rules and an LVS match in netgen (``signoff run signoff/apf_core.toml``). The
+CM loops, the servo and the bias stay on the schematic and are not in this
+area. apf_ctrl routes in an 80 um x 80 um die on sky130_fd_sc_hd, 120 cells
+and 938 um2 of cell area.
+
+.. image:: layout.png
+
+Rows not met
+------------
+
+- Flatness over mismatch: 8 of the 30 fixed-seed samples exceed 0.8 dB
+  (worst 1.34 dB). The servo's comparison error is 0.54 % sigma and the CM
+  offsets 0.42 to 0.60 mV sigma. What remains is a common error of gm R_M
+  from the replica's offset and the match of its gm to the unit's. Eight
+  attempts are recorded in ``doc/design_notes.rst``.
+- THD at ss_cold: 1.19 % against 1 %. HD3 of the input pairs dominates
+  (0.66 % a unit at ss_cold against 0.10 % a triode). Three attempts are
+  recorded, the best at 1.17 %.
+- Settling at ss_cold: 28.6 us against 20 us. The b and out CM integrators
+  start about 50 mV from their trim centre there and the out loop slews at
+  about 2.4 mV/us. A smaller loop capacitor costs the 55 deg margin.
+- The crossings of the specification's ranges (``doc/crossings.rst``, run
+  once outside CI) miss flatness at ff with resistors and capacitors high
+  (1.40 dB), at fs (1.24 dB), at sf (0.65 dB) and at tt 85 C 1.71 V
+  (0.59 dB), THD at ss -40 C with resistors and capacitors low (1.17 %) and
+  at tt -40 C 1.71 V (1.17 %), servo_pm at the former (51.8 deg) and settling
+  at ff with resistors and capacitors high, sf and ss -40 C low (22.5 to
+  24.3 us). Each stands in ``signoff/pending``.
+
+A code change in operation pulls VC by up to 0.29 V, and the circuit settles
+again in 11 to 15 us (review run ``codestep``, schematic, tt and ss_cold),
+within the 1024 clocks after which apf_ctrl raises ready.
