@@ -329,3 +329,19 @@ Rows not met
 A code change in operation pulls VC by up to 0.29 V, and the circuit settles
 again in 11 to 15 us (review run ``codestep``, schematic, tt and ss_cold),
 within the 1024 clocks after which apf_ctrl raises ready.
+
+Integration notes
+-----------------
+
+- apf_ctrl raises ready 1025 clocks after rst_n is released. At ss_cold the
+  power-up takes up to 28.6 us, so with a 50 MHz clock and rst_n released
+  with the supply, ready can rise before the loops have settled there. The
+  receiver should hold rst_n until its supply is valid.
+- The power-up timers of apf_servo are RC timers started by the supply ramp.
+  Ramps slower than the 1 us of the benches were not simulated.
+- Two copies sharing one vcm reference (the I/Q pair) were not simulated.
+  At power-up the hold switches move the charge of the servo and sense gates
+  into vcm, so the reference should have a low impedance.
+- The Verilog-A model (``model/apf.va``) carries the b and out loading of
+  the code nearest 1 MHz at every code, so its f0 is within about 2 % of the
+  transistors over the code range and within 0.4 % at that code.
