@@ -262,7 +262,7 @@ under mismatch, low costs margin only.
      - Wells of the sense and servo pairs on their own sources, or holds to
        a local copy of vcm behind a poly resistor
      - Not run: a power-up of two apf_top sharing vcm through a source
-       impedance. Open
+       impedance. Open, and named in the datasheet's integration notes
    * - A5
      - The RC timers spread with res, cap, temperature and ramp time; at an
        early corner holdb may fall before VC has reached vref, and a slow
@@ -270,7 +270,9 @@ under mismatch, low costs margin only.
      - medium
      - Start the holds from a supply-valid detector or from apf_ctrl's rst_n
      - ``make crossings`` (settle_us at each crossing); ramps of 5 to 100 us
-       not run. Open
+       not run. Open. apf_ctrl's ready (1025 clocks after rst_n, 20.5 us at
+       50 MHz) does not cover the 28.6 us power-up at ss_cold, and the
+       datasheet asks the receiver to hold rst_n until its supply is valid
    * - A6
      - A code change in operation draws the switched groups' gate charge
        from VC through the gate inverters; an estimated 0.2 to 0.4 V dip
