@@ -12,7 +12,11 @@ resistor shows a gain of exactly 2(1 - c) against a res_high_po string, c
 being the replica pair's chord compression at the string voltage.
 
 The circuit is hand-written SPICE on the SKY130 kit, sized from gm/ID tables
-that `make gmid` builds from ngspice sweeps (`doc/gmid/`).
+that `make gmid` builds from ngspice sweeps (`doc/gmid/`). apf_ctrl
+(`rtl/apf_ctrl.sv`, `doc/logic.rst`) loads the code on one clock edge and
+raises ready 1024 clocks after every change. A Verilog-A model
+(`model/apf.va`) takes its parameters from block runs at each corner. The
+datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
