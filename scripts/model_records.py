@@ -9,10 +9,6 @@ from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-import matplotlib  # noqa: E402
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,6 +79,13 @@ def record_servo(folder, header, parameters, code):
 # FIGURES AND TABLE
 
 def figure(path, x, y, xlabel, ylabel, title, marker="o-", log=False):
+    # matplotlib only where a figure is drawn, so that the checks of the
+    # arguments and of the runs do not need it
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     fig, axis = plt.subplots(figsize=(4.8, 3.2), dpi=100)
     axis.plot(x, y, marker)
     if log:

@@ -43,13 +43,17 @@ def test_bench_needs_signoffs_environment():
     assert " = " not in result.stdout
 
 
-@pytest.mark.skipif(not Path(KIT).is_dir(), reason="the SKY130 kit is not installed")
-@pytest.mark.skipif(not (ROOT / "build" / "model" / "apf.osdi").is_file(),
-                    reason="make model has not run")
+@pytest.fixture
+def model_ready():
+    # a missing kit or model is a failure, never a skip
+    assert Path(KIT).is_dir(), f"the SKY130 kit is not at {KIT}"
+    assert (ROOT / "build" / "model" / "apf.osdi").is_file(), "build/model/apf.osdi is missing: run make model"
+
+
 @pytest.mark.parametrize("damage, says", [
     ("no temp", "no .temp"), ("netlist without core", "no subckt apf_core"),
     ("truncated netlist", "no .ends")])
-def test_bench_fails_on_garbled_input(tmp_path, damage, says):
+def test_bench_fails_on_garbled_input(tmp_path, damage, says, model_ready):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text(HEADER.replace(".temp 27\n", "") if damage == "no temp" else HEADER)

@@ -98,7 +98,13 @@ SS_HEADER = f"""* run at ss, 1.71 V, -40 C, res high, cap high
 .param vdd=1.71
 """
 
-needs_kit = pytest.mark.skipif(not Path(KIT).is_dir(), reason="the SKY130 kit is not installed")
+@pytest.fixture
+def kit():
+    # a missing kit is a failure, never a skip
+    assert Path(KIT).is_dir(), f"the SKY130 kit is not at {KIT}"
+
+
+needs_kit = pytest.mark.usefixtures("kit")
 
 
 @needs_kit
