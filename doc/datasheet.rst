@@ -128,13 +128,13 @@ Results
 -------
 
 The transistor figures are from ``signoff run signoff/apf.toml`` in the
-clean-clone CI run of commit 2523562; the cells have not changed since. The
+clean-clone CI run of commit 16123b3, whose cells are those of commit
+2523562 (both runs give the same figures). The
 ac and tran benches simulate the core as extracted from its layout (Magic,
 capacitance only) with the bias, the servo and the CM loops on the schematic.
 The stab bench joins the blocks itself and runs every block on the schematic.
-The model figures are from the model bench (``signoff sim signoff/apf.toml
-model``) at each corner, and the logic figures from the ctrl and flow benches
-(``doc/logic.rst``).
+The model figures come from the model bench at each corner and the logic
+figures from the ctrl and flow benches (``doc/logic.rst``) of the same run.
 
 .. list-table::
    :header-rows: 1

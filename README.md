@@ -4,7 +4,7 @@ apf is a fully differential MOS-C all-pass for the low-IF image-reject path of
 a sub-GHz receiver. Its response is H(s) = (1 - s R_M C)/(1 + s R_M C), so the
 magnitude is flat and the phase passes -90 deg at f0 = 1/(2 pi R_M C). A 3-bit
 code sets f0 from 0.49 to 2.02 MHz in steps of about 0.22 MHz (extracted core,
-tt, CI run of commit 2523562). The response stays
+tt, CI run of commit 16123b3). The response stays
 flat only while g R_M = 1 in every path (G R_M = 2 for the whole OTA), and a
 replica servo holds that ratio: it sets the gate voltage VC of every
 nfet_01v8_lvt triode resistor so that a replica OTA driving a replica triode
@@ -60,9 +60,11 @@ every hold switch is off with its gate at the rail.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 2523562 (`.ci/run`, which ends
-in `signoff run signoff/apf.toml`): the benches ac, tran and stab at each
-corner and 30 fixed-seed mismatch samples of ac at tt. The ac and tran
+Figures from the clean-clone CI run of commit 16123b3 (`.ci/run`, which ends
+in `signoff run` on `signoff/apf.toml` and `signoff/apf_core.toml`): the
+benches ac, tran, stab and model at each corner, 30 fixed-seed mismatch
+samples of ac at tt, and the ctrl and flow benches of apf_ctrl. The cells are
+those of the run of commit 2523562, and every transistor figure is the same. The ac and tran
 benches simulate the core as extracted from its layout (Magic, capacitance
 only) with the bias, the servo and the CM loops on the schematic; signoff
 labels such mixed runs "schematic" because those blocks have no layout. The
@@ -86,6 +88,13 @@ the schematic. `make` prints signoff's own table of the tt column.
 | cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 62.2 | 61.5 | 61.0 | met |
 | settling | tran.settle_us, worst of three | at most 20 us | 17.9 | 28.6 | 19.8 | missed at ss_cold, pending |
 | supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 284.7 | | | met |
+| model_f0 | model.f0_err_pct, model against transistors | at most 5 % | 0.28 | 0.38 | 0.22 | met |
+| model_frozen_flatness | model.frozen_flat_db, servo frozen at the tt VC | reported | 0.40 | 2.45 | 2.21 | no limit |
+| logic_bench | ctrl.failures | 0 | 0 | | | met |
+| logic_reset | ctrl.unknown_outputs | 0 | 0 | | | met |
+| logic_setup_slack | flow, slow and fast corners, 5 % derate | at least 0 ns | 13.36 | | | met |
+| logic_hold_slack | flow, slow and fast corners, 5 % derate | at least 0 ns | 0.163 | | | met |
+| logic_route | flow, violations after detailed routing | 0 | 0 | | | met |
 
 Stretch rows: flatness 0.485 / 0.440 / 0.426 dB against 0.25 dB, noise
 74.0 / 60.1 / 89.9 nV/rtHz against 60, both printed by the same run. Several
@@ -94,12 +103,19 @@ flatness at tt by 15 mdB and noise at ff_hot by 0.09 nV/rtHz.
 
 Settling at ss_cold was met with the first servo and CM loops, which the
 present ones replaced because they left 16 of the 30 mismatch samples above
-0.8 dB (worst 27.95 dB) and ran out of trim at fs. The Verilog-A model
-with its bench, the control logic with its benches and flow, and the
-planted faults (doc/faults.rst) came after that CI run. `make crossings`
-(doc/crossings.rst) ran once on the present cells after that CI run: the
-crossings at ff with res and cap high, at fs, sf and tt 85 C 1.71 V miss
-flatness (0.59 to 1.40 dB), and each miss stands in `signoff/pending`.
+0.8 dB (worst 27.95 dB) and ran out of trim at fs. The same run passed the
+planted faults (doc/faults.rst) and `signoff/apf_core.toml` (DRC, LVS,
+extraction and the core's out_cap row). `make crossings` (doc/crossings.rst)
+ran once on the present cells: the crossings at ff with res and cap high, at
+fs, sf and tt 85 C 1.71 V miss flatness (0.59 to 1.40 dB), and each miss
+stands in `signoff/pending`.
+
+That CI run took 79.5 minutes on 8 cores, against an aim of 30 and the
+earlier runs' 15 to 18 minutes on the same benches less the model, logic and
+fault runs. One operating point of the whole circuit took about 25 s alone
+and about 60 s with the other seven cores busy, so the ac bench's sixteen
+operating points a run (30 mismatch samples) and the tran bench's eight-code
+search took most of it.
 
 ## Use
 
