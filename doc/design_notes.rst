@@ -262,7 +262,10 @@ over the project's history so that three attempts can be counted.
   corner without aids, and 18.4 / 28.1 / 18.8 us with the power-up holds of
   "Third round", missed at ss_cold. On the extracted core: 17.9 / 28.6 /
   19.8 us worst of three codes (CI run of commit 2523562), still missed at
-  ss_cold.
+  ss_cold. A fixed part and sense tails that track the unit over the corners
+  brought each integrator within 20 mV of its centre at five corners but
+  gave 28.8 / 28.0 / 27.5 us (tran bench, trial cells, see "Trim centres
+  that followed the corner"), not kept.
 - Flatness on the extracted core (limit 0.5 dB). Attempt 1, the first
   drawing: 0.542 dB at tt and 0.841 dB at ff_hot. Attempt 2, the out load cut
   from 455 to 346 fF and C sized: 0.498 and 0.712 dB. Attempt 3, the lag MIMs
@@ -868,6 +871,52 @@ ss_cold / ff_hot, power-up deck, code 0) and was not kept. The spread
 therefore comes from the fixed part's tracking of the OTA sources' need over
 process and temperature, and a fixed part that follows that need, so that x
 sits near y at every corner, is the lever left.
+
+Trim centres that followed the corner
+------------------------------------
+
+The lever named above was tried on trial copies of apf_cmfb (operating points
+of the whole circuit at code 2, schematic, with each loop's x - y, fixed and
+trim currents printed; then the tran bench at every corner). The operating
+point on the cells as they are shows why x leaves y: the trim that the cmc
+diode needs is nearly the same current at every corner (out loop: 0.55,
+0.53 and 0.57 uA at tt, ss_cold and ff_hot), while the trim's centre current
+is a multiple of its sense tail, which moves with the corner (0.052, 0.039
+and 0.064 uA a side). The sense tails and the fixed part's tail copy are
+narrow or long single devices (0.42/12, 0.55/4, 0.5/4 against the unit tail's
+4.9/4), and the fixed sink's drain sits at cmc (0.46 V at ss_cold, 0.81 V at
+ff_hot) while its diode sits at 0.57 V, so the fixed share of the cmc
+current moved from 0.587 to 0.650.
+
+The trial made every tail a series stack of the unit tail device (a quarter
+of the unit tail for the fixed part, an eighth for the b and rep sense tails,
+a thirty-second for the out loop) and the fixed sink a copy of the unit's own
+sink (two mirror devices over two Rs), scaled per loop by W and 1/Rs (0.97,
+1.13 and 1.10). x - y, b / out / rep loop, in mV:
+
+=======  ==================  ==================
+Corner   Cells               Trial
+=======  ==================  ==================
+tt       +5 / +6 / +55       +2 / +2 / +7
+ss_cold  +54 / +49 / +111    +0.5 / -4 / +16
+ff_hot   -38 / -36 / -12     +2 / +5 / -20
+sf       +41 / +49 / +102    -2 / +0.3 / +13
+fs       -22 / -32 / +23     +3 / +0.5 / +3
+=======  ==================  ==================
+
+The systematic CM offsets of b and out fell from up to 0.23 mV to 0.03 mV or
+less, and the ac bench at tt gave flat_db 0.473 dB and noise 74.1 nV/rtHz
+(0.485 and 74.0 before). Settling did not follow: 23.3 to 28.8 us at tt,
+21.3 to 28.0 at ss_cold and 24.4 to 27.5 at ff_hot (tran bench, against
+12.6 to 17.9, 24.4 to 28.6 and 15.9 to 19.8 on the cells), and the supply
+current at code 7 rose to 286.0 uA at tt. In every record the out CM falls
+to about 0.18 V after the first hold ends, at 4 to 6 us, and overshoots to
+0.8 to 0.9 V near 14 us, which is what it did at ss_cold before: the slow
+part of the power-up is the out loop's large-signal recovery after the
+hold, not the distance from x to its centre, and the trial made it worse at
+tt and ff_hot. The trial is not in the cells. The centring it gives stays
+useful for the trim range under mismatch and at the skewed corners; the
+out loop's recovery after the hold is what a next attempt has to change.
 
 Noise at ff_hot follows the servo's target
 ------------------------------------------
