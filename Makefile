@@ -28,10 +28,18 @@ test: unit rtl signoff pending
 unit: model
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each into its own log, printed in turn
+# when it ends: the core's DRC, LVS and extraction run beside the whole
+# circuit's benches, which leave cores idle while the faults run
 signoff: layout model
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/signoff-logs; status=0; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  log=build/signoff-logs/$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; cat $${run#*:}; \
 	done; exit $$status
 
 pending:
@@ -62,8 +70,9 @@ build/model/apf.osdi: model/apf.va
 	openvaf model/apf.va -o $@
 
 # RECORDS OUTSIDE CI
-# The ac bench once a corner on the extracted core; the code table and the
-# curves of the datasheet name the commit they were made from
+# The ac bench once a corner on the extracted core, and the noise at every
+# code from the datasheet's own bench (review/datasheet.toml); the code table
+# and the curves of the datasheet name the commit they were made from
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_SOURCE = ac bench, extracted core, commit $(shell git rev-parse --short HEAD)
 
@@ -72,6 +81,8 @@ datasheet-figures: build/layout/apf_core.gds
 	for corner in $(DATASHEET_CORNERS); do \
 	  signoff sim $(CONFIG) ac --corner $$corner --samples 0 -j 1 --out build/datasheet/$$corner \
 	    > build/datasheet/$$corner.log 2>&1 || true; \
+	  signoff sim review/datasheet.toml noisecodes --corner $$corner --samples 0 -j 1 \
+	    --out build/datasheet/noise_$$corner > build/datasheet/noise_$$corner.log 2>&1 || true; \
 	done
 	$(PYTHON) scripts/plot_codes.py build/datasheet/tt/spec/ac/tt doc/figures/code_sweep.png "code sweep at tt, $(DATASHEET_SOURCE)"
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet "$(DATASHEET_SOURCE)" --out doc

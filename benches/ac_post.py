@@ -39,21 +39,57 @@ def sweep(path: Path, name: str, is_complex: bool):
     return plots[0].scale, data
 
 
+def read_mode(folder: Path) -> str:
+    # the deck writes "nominal", or "sample" in a mismatch sample
+    path = folder / "ac_mode.txt"
+    try:
+        mode = path.read_text().strip()
+    except OSError as error:
+        raise RawFileError(f"{path}: cannot open ({error.strerror})") from None
+    if mode not in ("nominal", "sample"):
+        raise RawFileError(f"{path}: '{mode}' is neither nominal nor sample")
+    return mode
+
+
+def sample_codes(folder: Path):
+    # a sample runs a contiguous walk of codes from code 2
+    codes = [code for code in CODES if (folder / f"ac_code{code}.raw").is_file()]
+    if 2 not in codes or codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasurementError(
+            f"a sample runs contiguous codes from code 2, found {codes or 'none'}")
+    return codes
+
+
+def passed_target(f0_by_code) -> bool:
+    # the walk has passed 1 MHz, or ended at a code at the end of the range
+    codes = sorted(f0_by_code)
+    below = any(f0 <= TARGET_HZ for f0 in f0_by_code.values())
+    above = any(f0 >= TARGET_HZ for f0 in f0_by_code.values())
+    return (below and above) or (not below and codes[0] == 0) or (not above and codes[-1] == 7)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=(
-        "Reads ac_code0.raw to ac_code7.raw (complex vector h, the differential output "
-        "over the differential source) and noise_code0.raw to noise_code7.raw (real "
-        "vector vnin in V/rtHz) and prints the ac figures."))
+        "Reads ac_mode.txt (nominal or sample), ac_code0.raw to ac_code7.raw (complex "
+        "vector h, the differential output over the differential source; in a sample the "
+        "codes of its walk from code 2) and noise_codeN.raw at the code nearest 1 MHz "
+        "(real vector vnin in V/rtHz; none in a sample) and prints the ac figures."))
     parser.add_argument("folder", nargs="?",
                         default=os.environ.get("SIGNOFF_DIR") or ".",
                         help="run folder (default: $SIGNOFF_DIR, else the current folder)")
     folder = Path(parser.parse_args(argv).folder)
     status = 0
+    try:
+        mode = read_mode(folder)
+        codes = list(CODES) if mode == "nominal" else sample_codes(folder)
+    except (RawFileError, MeasurementError) as error:
+        complain(f"code_near: {error}")
+        return 1
 
-    # F0 OF EVERY CODE
+    # F0 OF EVERY CODE RUN
     responses = {}
     f0_by_code = {}
-    for code in CODES:
+    for code in codes:
         path = folder / f"ac_code{code}.raw"
         try:
             freq, h = sweep(path, "h", is_complex=True)
@@ -65,8 +101,12 @@ def main(argv=None) -> int:
         responses[code] = (freq, h)
         show(f"f0_code{code}_mhz", f0_by_code[code] / 1e6)
 
-    if len(f0_by_code) < len(CODES):
-        complain("code_near: needs f0 at every code, no figure of code_near is printed")
+    if len(f0_by_code) < len(codes):
+        complain("code_near: needs f0 at every code run, no figure of code_near is printed")
+        return 1
+    if mode == "sample" and not passed_target(f0_by_code):
+        complain(f"code_near: the codes run ({codes}) do not reach 1 MHz, "
+                 "no figure of code_near is printed")
         return 1
 
     # THE CODE NEAREST 1 MHZ
@@ -89,6 +129,9 @@ def main(argv=None) -> int:
         ("gain_lf_db", lambda: gain_db_at(freq, h, BAND_HZ[0])),
         ("gain_10mhz_db", lambda: gain_db_at(freq, h, BAND_HZ[1])),
     ]
+    if mode == "sample":
+        # no row judges the noise over the samples, and a sample runs none
+        figures = [figure for figure in figures if figure[0] != "noise_nv"]
     for name, measure in figures:
         try:
             value = measure()

@@ -53,26 +53,64 @@ CLn outn 0 50f
 .control
 set num_threads=1
 
-* CODE NEAREST 1 MHz, from a short ac sweep of every code
-* The sweep spans every f0 that a corner can give (f_u scaled by 0.4 to 1.6).
-* A code whose phase never reaches -90 deg in it is no candidate, and when no
-* code is, the run stops here and the post reports it.
+* CODE NEAREST 1 MHz: f0 rises with the code, so the search starts at code 2
+* and walks towards 1 MHz until it has passed it. The sweep spans every f0
+* that a corner can give (f_u scaled by 0.4 to 1.6); a code whose phase never
+* reaches -90 deg in it ends the walk in that direction, and when no code has
+* a -90 deg point the run stops here and the post reports it.
 let best = -1
 let bestdiff = 1e12
-foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
+let k = 2
+let step = 0
+let done = 0
+while done < 0.5
+  set kk = "$&k"
+  alterparam code=$kk
   reset
   ac dec 20 50k 20meg
   let phase = cph((v(outp)-v(outn))/(v(sp)-v(sn)))
+  let found = 0
   if (vecmin(phase) < -1.5707963) & (vecmax(phase) > -1.5707963)
     meas ac fnull when phase=-1.5707963
+    let found = 1
     let diff = abs(fnull-1e6)
+    echo "* code $kk: f0 = $&fnull"
     if diff < bestdiff
       let bestdiff = diff
-      let best = $k
+      let best = k
     end
   else
-    echo "* code $k: no -90 deg point between 50 kHz and 20 MHz"
+    echo "* code $kk: no -90 deg point between 50 kHz and 20 MHz"
+  end
+  if step = 0
+    if found > 0.5
+      if fnull < 1e6
+        let step = 1
+      else
+        let step = -1
+      end
+    else
+      let step = 1
+    end
+  else
+    if found < 0.5
+      let done = 1
+    end
+    if found > 0.5
+      if step > 0
+        if fnull >= 1e6
+          let done = 1
+        end
+      else
+        if fnull <= 1e6
+          let done = 1
+        end
+      end
+    end
+  end
+  let k = k + step
+  if (k < 0) | (k > 7)
+    let done = 1
   end
   destroy all
 end

@@ -41,13 +41,15 @@ def sweep(path, name, is_complex):
     return np.asarray(plots[0].scale, dtype=float), data
 
 
-def corner_data(folder):
+def corner_data(folder, noise_folder):
+    # f0 and the response from the ac bench, the noise of every code from the
+    # datasheet's noisecodes bench (the ac bench runs the noise at two codes)
     responses, f0, noise = {}, {}, {}
     for code in CODES:
         freq, h = sweep(folder / f"ac_code{code}.raw", "h", True)
         responses[code] = (freq, h)
         f0[code] = f0_from_response(freq, h)
-        noise_freq, vnin = sweep(folder / f"noise_code{code}.raw", "vnin", False)
+        noise_freq, vnin = sweep(noise_folder / f"noise_code{code}.raw", "vnin", False)
         noise[code] = noise_at(noise_freq, vnin, 1e6)
     near = nearest_code(f0, TARGET_HZ)
     freq, h = responses[near]
@@ -131,8 +133,11 @@ def noise_figure(data, title, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=(
         "Code table, flatness and noise figures of the datasheet from one ac run "
-        "folder a corner (signoff sim ... ac --out ROOT/CORNER)."))
-    parser.add_argument("root", type=Path, help="folder holding ROOT/CORNER/spec/ac/CORNER")
+        "folder a corner (signoff sim ... ac --out ROOT/CORNER) and the noisecodes bench of "
+        "review/datasheet.toml (--out ROOT/noise_CORNER)."))
+    parser.add_argument("root", type=Path,
+                        help="folder holding ROOT/CORNER/spec/ac/CORNER and "
+                             "ROOT/noise_CORNER/spec/noisecodes/CORNER")
     parser.add_argument("source", help="the run named in the table and titles")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args(argv)
@@ -140,8 +145,9 @@ def main(argv=None):
     data = {}
     for corner in CORNERS:
         folder = arguments.root / corner / "spec" / "ac" / corner
+        noise_folder = arguments.root / f"noise_{corner}" / "spec" / "noisecodes" / corner
         try:
-            data[corner] = corner_data(folder)
+            data[corner] = corner_data(folder, noise_folder)
         except (DatasheetError, RawFileError, MeasurementError) as error:
             sys.exit(f"datasheet_plots: {corner}: {error}; nothing written")
 

@@ -39,7 +39,8 @@ def names(lines):
 
 # AC BENCH
 
-def ac_folder(folder, write_raw, inverted=()):
+def ac_folder(folder, write_raw, inverted=(), mode="nominal"):
+    (folder / "ac_mode.txt").write_text(mode + "\n")
     freq = np.logspace(4, 8, 41)
     decades = np.clip(np.log10(freq / 100e3), 0, None)
     for code, f0 in enumerate(F0_BY_CODE):
@@ -115,6 +116,47 @@ def test_ac_post_real_h_refused(tmp_path, write_raw):
     result, lines, _ = run(AC_POST, folder)
     assert result.returncode == 1
     assert "ac_code0.raw: vector 'h' must be complex" in result.stderr
+
+
+def test_ac_post_needs_the_mode(tmp_path, write_raw):
+    folder = ac_folder(tmp_path, write_raw)
+    (folder / "ac_mode.txt").unlink()
+    result, lines, _ = run(AC_POST, folder)
+    assert result.returncode == 1
+    assert lines == []
+    assert "ac_mode.txt: cannot open" in result.stderr
+
+
+def sample_folder(folder, write_raw, codes):
+    ac_folder(folder, write_raw, mode="sample")
+    for code in range(8):
+        (folder / f"noise_code{code}.raw").unlink()
+        if code not in codes:
+            (folder / f"ac_code{code}.raw").unlink()
+    return folder
+
+
+def test_ac_post_sample_walk(tmp_path, write_raw):
+    # a sample's walk from code 2 upwards passes 1 MHz at code 3
+    result, lines, figures = run(AC_POST, sample_folder(tmp_path, write_raw, [2, 3]))
+    assert result.returncode == 0, result.stderr
+    assert names(lines) == ["f0_code2_mhz", "f0_code3_mhz", "code_near", "f0_near_mhz",
+                            "flat_db", "gain_lf_db", "gain_10mhz_db"]
+    assert figures["code_near"] == [NEAR]
+    assert figures["flat_db"][0] == pytest.approx(DROOP_DB, abs=1e-4)
+
+
+def test_ac_post_sample_short_of_the_target(tmp_path, write_raw):
+    result, lines, _ = run(AC_POST, sample_folder(tmp_path, write_raw, [2]))
+    assert result.returncode == 1
+    assert "code_near" not in names(lines)
+    assert "the codes run ([2]) do not reach 1 MHz" in result.stderr
+
+
+def test_ac_post_sample_with_a_gap(tmp_path, write_raw):
+    result, _, _ = run(AC_POST, sample_folder(tmp_path, write_raw, [2, 4]))
+    assert result.returncode == 1
+    assert "contiguous codes from code 2, found [2, 4]" in result.stderr
 
 
 # TRAN BENCH
