@@ -271,9 +271,13 @@ parameters kr and vtr), and the response ripples by more than 2 dB.
 Code table
 ----------
 
-f0 of every code and the input-referred noise at 1 MHz, from the ac bench at
-each corner on the extracted core. The noise limit applies at the code
-nearest 1 MHz only.
+f0 of every code and the input-referred noise at 1 MHz, at each corner on
+the extracted core. The table was made at commit 74159c1, when the ac bench
+ran the noise at every code; ``make datasheet-figures`` now takes f0 from the
+ac bench and the noise of every code from the datasheet's own noise bench
+(``review/datasheet.toml``), since the ac bench runs the noise at the two
+codes around 1 MHz only. The noise limit applies at the code nearest 1 MHz
+only.
 
 .. include:: code_table.rst
 

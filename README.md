@@ -124,7 +124,7 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | Runs the whole circuit at tt (benches ac, tran, stab) and prints signoff's table of the results |
-| `make test` | Runs the unit tests, checks that apf_ctrl synthesises without latches (`make rtl`), draws the core (`make layout`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | Runs the unit tests, checks that apf_ctrl synthesises without latches (`make rtl`), draws the core (`make layout`), then `signoff run` on every configuration in `signoff/`, side by side with a log each in `build/signoff-logs`, then prints `signoff/pending` |
 
 `.ci/run` installs what is missing (ngspice and make from Debian, pytest and
 gdstk from PyPI), stops if Icarus, Yosys, OpenROAD with its flow
@@ -142,7 +142,7 @@ Longer records, not run by CI:
 | Command | What it does |
 |---|---|
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, and the kit's mismatch slope from a fixed-seed sample |
-| `make datasheet-figures` | The ac bench once at each corner on the extracted core, then `doc/figures/code_sweep.png`, `flatness_corners.png`, `noise_codes.png` and the code table `doc/code_table.rst` of the datasheet (needs matplotlib, which `.ci/run` does not install) |
+| `make datasheet-figures` | The ac bench and the noise at every code (`review/datasheet.toml`) once at each corner on the extracted core, then `doc/figures/code_sweep.png`, `flatness_corners.png`, `noise_codes.png` and the code table `doc/code_table.rst` of the datasheet (needs matplotlib, which `.ci/run` does not install) |
 | `make review` | The review runs of `doc/design_review.rst`, with a 30-sample mismatch run that takes each sample apart, recorded in `doc/review_runs.rst` |
 | `make doc/layout.png` | The picture of the drawn core below (needs matplotlib) |
 | `make model-records` | THD against amplitude, f0 and phase over the code range, and flatness against servo error, all on the model with the tt parameters of the model bench, recorded in `doc/model_records.rst` (runs the model bench at tt first if its run folder is missing or stale; needs matplotlib) |
