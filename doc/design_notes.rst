@@ -918,6 +918,30 @@ tt and ff_hot. The trial is not in the cells. The centring it gives stays
 useful for the trim range under mismatch and at the skewed corners; the
 out loop's recovery after the hold is what a next attempt has to change.
 
+The out loop's power-up at ss_cold, taken apart
+-----------------------------------------------
+
+A copy of the tran bench's code-0 record at ss_cold (no tone) on the cells and
+extracted core of the CI run of commit 16123b3, with the out loop's nodes and
+currents saved, shows the sequence behind the 28.6 us:
+
+- While hold is high (to about 2.5 us at ss_cold) the m4 switch carries 1.8
+  to 1.95 uA: the part of OTA2's sink current that its sources do not yet
+  supply. The loop sees no error then, so x stays where the supply ramp left
+  it, 5 mV above y, while the settled loop needs +49 mV.
+- When hold falls the out CM drops to 0.25 V within 1.5 us and stays there
+  until about 6 us. The sense pair is then fully steered, and x rises at
+  about 5 mV/us, the half tail of 0.05 uA into 2 Cx.
+- x reaches +68 mV at 14 us, past its +49 mV, the out CM overshoots to
+  0.66 V at 18 us and settles at 24 us (0.6 V within 1 mV), the last of the
+  four settled quantities.
+
+So the time goes into a slewed integrator that starts from the wrong place.
+Two levers follow from it and neither has been tried: letting the out loop
+see its error during the hold (the m4 clamp only during the supply ramp, or
+the clamp's current copied into x), and a slew boost on x that draws no
+current at the operating point, so that it adds no CM offset.
+
 Noise at ff_hot follows the servo's target
 ------------------------------------------
 
