@@ -112,10 +112,15 @@ stands in `signoff/pending`.
 
 That CI run took 79.5 minutes on 8 cores, against an aim of 30 and the
 earlier runs' 15 to 18 minutes on the same benches less the model, logic and
-fault runs. One operating point of the whole circuit took about 25 s alone
-and about 60 s with the other seven cores busy, so the ac bench's sixteen
-operating points a run (30 mismatch samples) and the tran bench's eight-code
-search took most of it.
+fault runs: one operating point of the whole circuit takes about 25 s on this
+machine alone and about 60 s with the other seven cores busy, and the ac
+bench solved sixteen a run (30 mismatch samples too) and the tran bench
+eight for its code search. The benches now solve fewer: the tran bench walks
+from code 2 until it has passed 1 MHz, the ac bench runs its noise at the two
+codes around 1 MHz, and a mismatch sample of the ac bench runs only the codes
+of such a walk (the flatness being the one row judged over the samples). The
+clean-clone CI run of commit 01fae10 took 28.2 minutes and gave the same
+figures, the 30 samples included.
 
 ## Use
 
