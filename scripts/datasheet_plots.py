@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -15,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from apftools import (MeasurementError, RawFileError, f0_from_response,  # noqa: E402
                       flatness_db, nearest_code, noise_at, read_raw)
+from plot_codes import save  # noqa: E402  (the same PNG writer as the code sweep)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CODES = range(8)
@@ -76,22 +75,6 @@ def code_table(data, source):
 
 
 # FIGURES
-
-def save(figure, output):
-    output.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".png", dir=output.parent)
-    os.close(handle)
-    try:
-        figure.savefig(temporary, format="png")
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(temporary, 0o666 & ~umask)
-        os.replace(temporary, output)
-    finally:
-        plt.close(figure)
-        if os.path.exists(temporary):
-            os.remove(temporary)
-
 
 def flatness_figure(data, title, output):
     figure, axis = plt.subplots(figsize=(7, 3.6), dpi=90)

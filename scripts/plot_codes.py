@@ -23,6 +23,24 @@ class PlotError(Exception):
     pass
 
 
+def save(figure, output):
+    # Render to a temporary file and rename it, so a failed run leaves no partial PNG
+    output.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(suffix=".png", dir=output.parent)
+    os.close(handle)
+    try:
+        figure.savefig(temporary, format="png")
+        # mkstemp leaves the file readable by its owner only
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(temporary, 0o666 & ~umask)
+        os.replace(temporary, output)
+    finally:
+        plt.close(figure)
+        if os.path.exists(temporary):
+            os.remove(temporary)
+
+
 # READ ONE CODE
 
 def load_code(folder, code):
@@ -79,21 +97,7 @@ def draw(sweeps, output, title):
     gain_axis.set_title(title, fontsize=11)
     figure.tight_layout()
 
-    # Render to a temporary file and rename it, so a failed run leaves no partial PNG
-    output.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".png", dir=output.parent)
-    os.close(handle)
-    try:
-        figure.savefig(temporary, format="png")
-        # mkstemp leaves the file readable by its owner only
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(temporary, 0o666 & ~umask)
-        os.replace(temporary, output)
-    finally:
-        plt.close(figure)
-        if os.path.exists(temporary):
-            os.remove(temporary)
+    save(figure, output)
 
 
 def main(arguments):
