@@ -61,7 +61,7 @@ foreach k 0 1 2 3 4 5 6 7
   setplot noise1
   let vnin = 2*inoise_spectrum
   write noise_code{$k}.raw vnin
-  let nv = vnin[0]*1e9
+  let nv = vnin*1e9
   echo "noise_code{$k}_nv = $&nv"
   destroy all
 end
