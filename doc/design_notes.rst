@@ -905,9 +905,10 @@ fs       -22 / -32 / +23     +3 / +0.5 / +3
 =======  ==================  ==================
 
 The systematic CM offsets of b and out fell from up to 0.23 mV to 0.03 mV or
-less, and the ac bench at tt gave flat_db 0.473 dB and noise 74.1 nV/rtHz
+less, and the ac bench at tt (extracted core, trial loops on the schematic)
+gave flat_db 0.473 dB and noise 74.1 nV/rtHz
 (0.485 and 74.0 before). Settling did not follow: 23.3 to 28.8 us at tt,
-21.3 to 28.0 at ss_cold and 24.4 to 27.5 at ff_hot (tran bench, against
+21.3 to 28.0 at ss_cold and 24.4 to 27.5 at ff_hot (tran bench, same netlists, against
 12.6 to 17.9, 24.4 to 28.6 and 15.9 to 19.8 on the cells), and the supply
 current at code 7 rose to 286.0 uA at tt. In every record the out CM falls
 to about 0.18 V after the first hold ends, at 4 to 6 us, and overshoots to
@@ -1362,3 +1363,31 @@ from 1.285 to 1.147 pF and cout from 277 to 234 fF, and the model's f0 moved
 to within 0.23 % of the transistors. Because cb and cout hold at code_near,
 the model's f0 at the other codes (``doc/model_records.rst``) carries the
 loading of code_near.
+
+Benches
+=======
+
+CI time on a slower machine
+---------------------------
+
+The clean-clone CI run of commit 16123b3 took 79.5 minutes, against 15 to
+18 minutes for the earlier runs of the same cells. One operating point of
+the whole circuit (extracted core) took about 25 s alone and about 60 s with
+the other seven cores busy, and every one falls back to true gmin stepping;
+nodesets on VC, the cmc nodes and the integrators, and itl1 = 500, did not
+avoid it. The ac bench solved sixteen a run (each ac and each noise analysis
+its own), the 30 mismatch samples included, and the tran bench eight for
+its code search.
+
+Fix: fewer operating points, no fewer rows. The tran bench walks from code
+2 until it has passed 1 MHz (f0 rises with the code); the ac bench runs its
+noise at the two codes around 1 MHz; a mismatch sample of the ac bench
+(the kit's MC_MM_SWITCH set) runs only such a walk, since only the flatness
+is judged over the samples. The samples gave the same flat_db to six digits.
+The CI run of commit 01fae10 took 28.2 minutes with the same figures. The
+datasheet's noise at every code moved to a bench of its own
+(review/datasheet.toml).
+
+The same stop's first CI run failed before any bench: a unit test ran
+scripts/model_records.py, which imported matplotlib at the top, and CI does
+not install matplotlib. The script now imports it where it draws.
