@@ -119,8 +119,11 @@ eight for its code search. The benches now solve fewer: the tran bench walks
 from code 2 until it has passed 1 MHz, the ac bench runs its noise at the two
 codes around 1 MHz, and a mismatch sample of the ac bench runs only the codes
 of such a walk (the flatness being the one row judged over the samples). The
-clean-clone CI run of commit 01fae10 took 28.2 minutes and gave the same
-figures, the 30 samples included.
+clean-clone CI runs of commits 01fae10 and 2f168e7 took 28.2 and 31.8
+minutes and gave the same figures, the 30 samples included, so the 30-minute
+aim is not reliably met on this machine. The stab bench (about 30 ac
+analyses a corner, each solving its own operating point) and the faults,
+which run after the benches, are now the long path.
 
 ## Use
 
