@@ -1384,7 +1384,9 @@ Fix: fewer operating points, no fewer rows. The tran bench walks from code
 noise at the two codes around 1 MHz; a mismatch sample of the ac bench
 (the kit's MC_MM_SWITCH set) runs only such a walk, since only the flatness
 is judged over the samples. The samples gave the same flat_db to six digits.
-The CI run of commit 01fae10 took 28.2 minutes with the same figures. The
+The CI runs of commits 01fae10 and 2f168e7 took 28.2 and 31.8 minutes with
+the same figures, so the 30-minute aim is still not reliably met; the stab
+bench's operating points and the faults are the long path now. The
 datasheet's noise at every code moved to a bench of its own
 (review/datasheet.toml).
 
