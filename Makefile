@@ -115,7 +115,8 @@ review:
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
 # One run folder a corner, so that `make -j2 crossings` runs two at a time
-CROSSINGS := ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf fs tt_cold_1v71 tt_hot_1v71
+CROSSINGS := ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf fs tt_cold_1v71 tt_hot_1v71 \
+  ss_1v71 ss_hot_1v71 ss_hot_1v89 tt_hot_1v89 ff_cold_1v71 ff_cold_1v89
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 	$(PYTHON) review/crossings_table.py review/crossings.toml build/crossings doc/crossings.rst
