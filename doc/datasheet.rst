@@ -5,7 +5,9 @@ apf is a tunable first-order all-pass phase shifter for the low-IF
 image-reject path of a sub-GHz receiver, on SKY130 at 1.8 V. It passes a
 differential signal with flat magnitude and shifts its phase by -90 deg at
 f0, which a 3-bit code sets from 0.49 to 2.02 MHz. The code nearest 1 MHz is
-code 2 at every corner. A replica servo holds the flatness over process,
+code 2 at the sign-off corners. It moves by a code over the temperature range,
+so the receiver chooses it at its operating conditions; held at code 2, f0 can
+leave the ±15 % window. A replica servo holds the flatness over process,
 supply and temperature, and the control logic apf_ctrl loads the code and
 says when the response has settled.
 
@@ -211,7 +213,7 @@ figures from the ctrl and flow benches (``doc/logic.rst``) of the same run.
      - 61.5
      - 61.0
      - schematic
-   * - Settling from power-up, worst code
+   * - Settling from a 1 us ramp from 0 V, worst code
      - at most 20 us
      - 17.9
      - 28.6
@@ -262,6 +264,10 @@ figures from the ctrl and flow benches (``doc/logic.rst``) of the same run.
 
 Stretch rows: flatness within 0.25 dB is not met at any corner (0.426 to
 0.485 dB), and noise within 60 nV/rtHz is not met either (60.1 to 89.9).
+
+The noise figures are of the matched circuit. Mismatch turns common-mode
+noise of the out loop into differential noise, and over the 30 mismatch
+samples at tt the noise at 1 MHz spreads from 78 to 360 nV/rtHz.
 
 The frozen-servo row shows what the servo buys. With VC held where the servo
 puts it at tt, the triode law of each corner moves R_u by +10 % at ss_cold
@@ -322,6 +328,10 @@ Rows not met
 - Settling at ss_cold: 28.6 us against 20 us. The b and out CM integrators
   start about 50 mV from their trim centre there and the out loop slews at
   about 2.4 mV/us. A smaller loop capacitor costs the 55 deg margin.
+  Settling also misses 20 us on the slow process at 85 C and at 1.89 V, after
+  a 100 us supply ramp on the slow process and at tt, -40 C, 1.71 V, and after
+  a supply drop of a few microseconds, which leaves the power-up timers
+  charged so that the holds do not repeat.
 - The crossings of the specification's ranges (``doc/crossings.rst``, run
   once outside CI) miss flatness at ff with resistors and capacitors high
   (1.40 dB), at fs (1.24 dB), at sf (0.65 dB) and at tt 85 C 1.71 V
@@ -330,9 +340,10 @@ Rows not met
   at ff with resistors and capacitors high, sf and ss -40 C low (22.5 to
   24.3 us). Each stands in ``signoff/pending``.
 
-A code change in operation pulls VC by up to 0.29 V, and the circuit settles
-again in 11 to 15 us (review run ``codestep``, schematic, tt and ss_cold),
-within the 1024 clocks after which apf_ctrl raises ready.
+A code step from 2 to 7 pulls VC by 0.29 V on the schematic, and further on
+the drawn core and for other steps. The circuit settles again in 11 to 15 us
+(review run ``codestep``, schematic, tt and ss_cold), within the 1024 clocks
+after which apf_ctrl raises ready.
 
 Integration notes
 -----------------
@@ -342,7 +353,7 @@ Integration notes
   with the supply, ready can rise before the loops have settled there. The
   receiver should hold rst_n until its supply is valid.
 - The power-up timers of apf_servo are RC timers started by the supply ramp.
-  Ramps slower than the 1 us of the benches were not simulated.
+  Slower ramps and short supply drops miss the settling limit (Rows not met).
 - Two copies sharing one vcm reference (the I/Q pair) were not simulated.
   At power-up the hold switches move the charge of the servo and sense gates
   into vcm, so the reference should have a low impedance.

@@ -11,7 +11,7 @@ reading, of the changed architecture (the core's boundary, the new CM loops,
 the replica's split sources, the servo and its power-up aids), by a reader who
 had only the requirement, the plan and a description of the change, gave A1
 to A10; their sizes are the reader's estimates until a run stands beside
-them. Each row gives
+them. Runs at further crossings of the ranges gave X1 to X3. Each row gives
 the failing case, its severity, the fix or the reason for none, and the run that
 covers it. "Covered at tt" means the run exists and was made at tt only; the
 corner part belongs to the corner and mismatch step and stands in
@@ -311,3 +311,9 @@ under mismatch, low costs margin only.
      - low
      - Recorded in the servo cell's comment with the low-band gains it gives
      - ac.gain_lf_db at every corner in CI
+   * - X3
+     - Documents overstated settling, code 2 as nearest 1 MHz, matched noise
+       and the code-step pull
+     - low
+     - Reworded with the failing cases and the mismatch spread
+     - None, wording only

@@ -86,7 +86,7 @@ the schematic. `make` prints signoff's own table of the tt column.
 | function_lag | tran.lag_deg | 82 to 99.3 deg | 93.0 | 94.2 | 92.0 | met |
 | servo_pm | stab.servo_pm_deg, worst code | at least 55 deg | 64.2 | 66.9 | 59.6 | met |
 | cmfb_pm | stab.cmfb_pm_deg, worst loop | at least 55 deg | 62.2 | 61.5 | 61.0 | met |
-| settling | tran.settle_us, worst of three | at most 20 us | 17.9 | 28.6 | 19.8 | missed at ss_cold, pending |
+| settling | tran.settle_us, worst of three, from a 1 us ramp from 0 V | at most 20 us | 17.9 | 28.6 | 19.8 | missed at ss_cold, pending |
 | supply_current | tran.idd_ua at code 7 | at most 300 uA, tt | 284.7 | | | met |
 | model_f0 | model.f0_err_pct, model against transistors | at most 5 % | 0.28 | 0.38 | 0.22 | met |
 | model_frozen_flatness | model.frozen_flat_db, servo frozen at the tt VC | reported | 0.40 | 2.45 | 2.21 | no limit |
@@ -100,6 +100,10 @@ Stretch rows: flatness 0.485 / 0.440 / 0.426 dB against 0.25 dB, noise
 74.0 / 60.1 / 89.9 nV/rtHz against 60, both printed by the same run. Several
 rows are met with little room on the extracted core: f0_code7 by 17 kHz,
 flatness at tt by 15 mdB and noise at ff_hot by 0.09 nV/rtHz.
+
+The noise figures are of the matched circuit. Mismatch turns common-mode
+noise of the out loop into differential noise, and over the 30 mismatch
+samples at tt the noise at 1 MHz spreads from 78 to 360 nV/rtHz.
 
 Settling at ss_cold was met with the first servo and CM loops, which the
 present ones replaced because they left 16 of the 30 mismatch samples above
@@ -273,7 +277,7 @@ in the ac bench's source and load with vc from the whole circuit (f0_err_pct)
 and with vc frozen at the VC of tt (frozen_flat_db, reported only).
 
 Runs of `signoff sim signoff/apf.toml model --corner X --samples 0 -j 1`,
-code 2 at every corner:
+code 2 at each of the three corners:
 
 | Corner | f0, transistors (MHz) | f0, model (MHz) | f0_err_pct | flat_db, transistors | flat_db, model | frozen_flat_db |
 |---|---|---|---|---|---|---|
