@@ -6,7 +6,7 @@ BENCHES := ac tran stab
 export PYTHONPATH := $(CURDIR)/python
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all typical test unit rtl flow signoff pending layout model model-records datasheet-figures gmid review crossings clean
+.PHONY: all typical test unit rtl flow signoff pending layout model model-records datasheet-figures gmid review crossings flatness clean
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim exits non-zero on a missed row too, so its own table decides;
@@ -124,6 +124,13 @@ crossings: $(CROSSINGS:%=build/crossings/%.log)
 build/crossings/%.log: cells/*.spice $(BENCHES:%=benches/%.sp) review/crossings.toml
 	@mkdir -p $(@D)
 	signoff sim review/crossings.toml $(BENCHES) --corner $* --samples 0 -j 3 --out build/crossings/$* > $@ 2>&1 || true
+
+# FLATNESS AT EVERY CROSSING
+# The ac bench at the 18 crossings of supply and temperature with tt, ss and
+# ff on the extracted core; signoff's own table lands in build/flatness
+flatness: build/layout/apf_core.gds build/model/apf.osdi
+	signoff sim review/flatness.toml ac --samples 0 -j 3 --out build/flatness > build/flatness.log 2>&1 || true
+	@cat build/flatness/spec/table.md
 
 clean:
 	rm -rf build

@@ -109,9 +109,10 @@ XCZ x q sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Senses repp and repn on their own gates, since Rrep carries DC and its
 * mid-point sits below the output CM. The sense devices run in weak
 * inversion, where the mean of two currents reads the CM low by
-* (dv_rep/2)^2/(2 n UT), so rep settles 7 to 14 mV above vcm. The reference
-* stays at vcm because that offset partly cancels the spread of the chord
-* compression over the corners, and the string ratio is centred on it.
+* (dv_rep/2)^2/(2 n UT), 12 to 17 mV over the corners. The reference gates
+* therefore sit on the string's taps, rep's own target about vcm, so both
+* sides carry the same error and rep settles within 2.6 mV of vcm, where
+* Rrep copies R4.
 * The servo's input gates put about 40 pF on each rep node, so the loop
 * crosses far lower than the b loop. Rc of 2 MOhm with a 1.8 pF Cx puts the
 * zero near 45 kHz and the crossover near 200 kHz (62 deg at tt); with the

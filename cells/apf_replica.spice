@@ -125,8 +125,17 @@ XFE fd vfix sd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=15 ad=0.55 as=0.55 pd=4.7
 
 .subckt apf_replica_unit vdd vss inp inn outp outn cmc vtail
 XFB vdd vss vfix vtail apf_replica_fixbias
-XM1 d1 inp tail apf_replica_pairdev
-XM2 d2 inn tail apf_replica_pairdev
+XM1 e1 inp tail apf_replica_pairdev
+XM2 e2 inn tail apf_replica_pairdev
+* drain resistors, 38 kOhm a side in two halves. Their drop takes 68 mV of
+* the stacks' drain headroom, so that the stacks lose gain as the unit's pair
+* does where the headroom is least (fast process, hot): the unit's pair, a
+* single short device, loses 3.6 to 7.4 % of its signal into its mirror diode
+* through its own r_o over the corners, the stacks almost none.
+XRX1 e1 x1 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRX2 x1 d1 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRX3 e2 x2 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRX4 x2 d2 vss sky130_fd_pr__res_high_po w=0.35 l=19
 XB vdd vss d1 d2 tail outp outn cmc vfix vtail apf_replica_body
 .ends
 

@@ -54,21 +54,20 @@ XRR20 r19 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 
 * string
 * Every resistor is the same 0.69 um unit as Rref, so the poly width bias
-* and the heads cancel in dv (40 mV). The taps sit 2(1 - c) dv apart, c the
-* replica's chord compression at dv at tt, set by the length of Rb as a
-* fixed ratio. The replica is about 3 % stronger against the unit at ff_hot
-* than at tt, so Rb (54.6 um against 50) leans towards ff_hot: the low band
-* sits at +0.30 dB at tt and -0.08 dB at ff_hot, where the 10 MHz droop
-* and the noise have the least room. 138 um2 of Ra and of Rb hold the ratio
-* to 0.12 %.
-XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.69 l=54.6
-XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.69 l=54.6
+* and the heads cancel in dv (40 mV). The taps sit 1.895 dv apart (Rb of
+* 44.76 um against 50), below 2 by the replica's chord compression at dv and
+* the loss in its drain resistors. The ratio is centred over the crossings
+* of supply and temperature: a lower one costs flatness on the slow process
+* at 85 C, a higher one the noise at ff_hot. About 130 um2 of Ra and of Rb
+* hold the ratio to 0.12 %.
+XRB1 s2p sb1 vss sky130_fd_pr__res_high_po w=0.69 l=44.76
+XRB2 sb1 dvp vss sky130_fd_pr__res_high_po w=0.69 l=44.76
 XRA1 dvp sa1 vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA2 sa1 vcm vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA3 vcm sa2 vss sky130_fd_pr__res_high_po w=0.69 l=50
 XRA4 sa2 dvn vss sky130_fd_pr__res_high_po w=0.69 l=50
-XRB3 dvn sb2 vss sky130_fd_pr__res_high_po w=0.69 l=54.6
-XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.69 l=54.6
+XRB3 dvn sb2 vss sky130_fd_pr__res_high_po w=0.69 l=44.76
+XRB4 sb2 s2n vss sky130_fd_pr__res_high_po w=0.69 l=44.76
 .ends
 
 * COMPARISON AMPLIFIER
@@ -151,7 +150,7 @@ XRT vref vtail rs vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.42 as=1.42 pd=1
 XRD vref vref vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
-.subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail holda
+.subckt apf_servo vdd vss vcm repp repn dvp dvn vc vtail holda s2p s2n
 XVI vdd vss vcm x g vtail apf_servo_vi
 XSTR vdd vss vcm g x s2p s2n dvp dvn apf_servo_string
 XAMP vdd vss vcm repp repn s2p s2n vc vtail holda holdb holdbn vref apf_servo_amp

@@ -21,6 +21,7 @@ DEVICES = {
     "apf_pair": ("pfet_01v8_lvt", f"w 3.5 l 1 {RING}"),
     "apf_mirror": ("nfet_01v8_lvt", f"w 2.5 l 0.5 {RING}"),
     "apf_rs": ("res_high_po_0p35", "w 0.35 l 80 viagb 100"),
+    "apf_rx": ("res_high_po_0p35", "w 0.35 l 19 viagb 100"),
     "apf_triode": ("nfet_01v8_lvt", f"w 0.84 l 3 {RING}"),
     "apf_drivep": ("pfet_01v8", "w 0.42 l 0.15 viagl 100"),
     "apf_driven": ("nfet_01v8", "w 0.42 l 0.15 viagl 100"),
@@ -85,7 +86,7 @@ class Device:
             plates = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == M4]
             plates = sorted(((a[0], a[1], b[0], b[1]) for a, b in plates), key=lambda r: r[0])
             self.terms["top"], self.terms["bottom"] = plates
-        elif name == "apf_rs":
+        elif generator_of(name) == "res_high_po_0p35":
             ring = max(boxes, key=lambda r: r[2] - r[0])
             ends = sorted((r for r in boxes if r is not ring), key=lambda r: r[1])
             self.terms.update(bb=ring, b=ends[0], t=ends[1])
@@ -717,6 +718,33 @@ def rs_row(library, rs, name, strings, series):
     return block
 
 
+def rx_row(library, rx, name, ends, width):
+    """Two resistors in series a net pair, both ends at the top, rings to vss, buses across width."""
+    block = Block(library, name)
+    y = 0.3 - rx.y0
+    channel = Channel(block, y + rx.y1)
+    x = 0.6 - rx.x0
+    first = x
+    for a, b in ends:
+        left, right = block.place(rx, x, y), block.place(rx, x + RS_PITCH, y)
+        block.hwire(M1, left.at("b")[1], left.term("b")[0], right.term("b")[2], 0.3)
+        for placed, net in ((left, a), (right, b)):
+            top = placed.at("t")
+            block.via1(top[0], top[1] + 0.8)
+            channel.line(top[0], top[1] + 0.8, net)
+        x += 2 * RS_PITCH
+    ring = rx.terms["bb"]
+    rail = y + (ring[1] + ring[3]) / 2
+    end = x - RS_PITCH + rx.x1 + 1.2
+    block.hwire(M1, rail, first + rx.x0 + 0.2, end - 0.1, 0.32)
+    block.via1(end - 0.4, rail)
+    channel.line(end - 0.4, rail, "vss")
+    block.width = max(end, width)
+    block.height = channel.finish(block.width)
+    block.channel = channel
+    return block
+
+
 SWITCHES = ("apf_switch", "apf_fixswitch")
 
 
@@ -806,7 +834,7 @@ def replica_body_rows(library, dev):
 
 
 def replica(library, dev):
-    """Rows from the bottom: Rs, mirrors, pairs, then the switches and sources."""
+    """Rows from the bottom: Rs, mirrors, drain resistors, pairs, then the switches and sources."""
     block = Block(library, "apf_replica")
     rows = []
     order = ["s1", "s2", "s5", "s6"]
@@ -825,13 +853,17 @@ def replica(library, dev):
             strings.append((f"{n}{u}", drain if drain.startswith("rep") else f"{drain}{u}", f"{gate}{u}"))
         rows.append(string_row(library, dev["apf_mirror"], f"apf_replica_mirror{k}", strings,
                                MIRROR_SERIES, body=False, well=False))
+    rx_at = len(rows)
     per_row = 2 * PAIR_STRINGS * 2 // len(PAIR_ROW_UNITS)
     for k, u in enumerate(PAIR_ROW_UNITS):
         names = (["1", "2", "2", "1"] * per_row)[:per_row]
-        strings = [(f"tail{u}", f"d{n}{u}", "dvp" if n == "1" else "dvn") for n in names]
+        strings = [(f"tail{u}", f"e{n}{u}", "dvp" if n == "1" else "dvn") for n in names]
         rows.append(string_row(library, dev["apf_pair"], f"apf_replica_pair{k}", strings,
                                PAIR_SERIES, body=True, well=True))
     rows += replica_body_rows(library, dev)
+    rows.insert(rx_at, rx_row(library, dev["apf_rx"], "apf_replica_rx",
+                              [(f"e{n}{u}", f"d{n}{u}") for u in range(2) for n in ("1", "2")],
+                              max(row.width for row in rows)))
     y = 0.0
     drops = {}
     for row in rows:
