@@ -58,7 +58,7 @@ XRU0 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRU1 vdd 0 dvp dvn repp repn cmr_b vtail apf_replica_unit
 XRP repp mr vc 0 apf_replica_trihalf
 XRN repn mr vc 0 apf_replica_trihalf
-XCMR vdd 0 repp repn vcm vcm cmr_a vtail apf_cmfb_rep
+XCMR vdd 0 repp repn s2p s2n cmr_a vtail apf_cmfb_rep
 
 * PROBES: a is the driving block's output, b the input it feeds.
 * Each CM probe sits between the cmc diode and the source gates it drives.
