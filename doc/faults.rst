@@ -97,7 +97,11 @@ With fault_circuit the code bits map to 6, 7, 8, 9, 2, 3, 4 and 5 active
 units for codes 0 to 7. The code nearest 1 MHz becomes code 6, and the
 flatness and noise there are those of the clean code 2.
 
-With fault_circuit_model the low band falls by about 3 dB (ac.gain_lf_db is
+The figures of fault_circuit_model below were made on the cells of commit
+a3f5f48, whose string put the taps 2.09 dv apart (1.82 dv with the fault);
+the present string puts them 1.90 dv apart (1.67 dv with the fault), and
+only CI's fault run was made on it. With fault_circuit_model the low band
+falls by about 3 dB (ac.gain_lf_db is
 -2.88 dB at tt, +0.30 dB clean), while f0 of the code nearest 1 MHz hardly
 moves (0.957 to 0.955 MHz at tt). The servo settles at a lower g R_M, so the
 low band loses gain, and the same error moves the -90 deg point down by about

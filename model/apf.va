@@ -22,14 +22,14 @@ module apf_model(vdd, vss, vcm, inp, inn, outp, outn, code0, code1, code2);
     parameter real fpl = 56.97e6 from (0:inf);     // apf_ota1, phase to 10 MHz
     parameter real fpd = 129.3e6 from (0:inf);     // apf_ota_slice, phase to 10 MHz
     parameter real gou = 154.4e-9 from [0:inf);    // apf_ota1, outputs driven
-    parameter real kr = 68.34e-6 from (0:inf);     // apf_trires, VC sweep
-    parameter real vtr = 1.1694;                   // apf_trires, same fit
-    parameter real vc = 1.4355;                    // apf_top, operating point at code 2
+    parameter real kr = 68.28e-6 from (0:inf);     // apf_trires, VC sweep
+    parameter real vtr = 1.1692;                   // apf_trires, same fit
+    parameter real vc = 1.4423;                    // apf_top, operating point at code 2
     parameter integer servo = 0 from [0:1];
     parameter real serr = 0.0 from (-1:inf);
     parameter real c = 10.455e-12 from (0:inf);    // MIM on bp
-    parameter real cb = 1.147e-12 from [0:inf);    // wiring on bp, OTA1 drains, b slice gates, R3
-    parameter real cout = 234.2e-15 from [0:inf);  // wiring on outp, OTA2 drains, R4
+    parameter real cb = 1.151e-12 from [0:inf);    // wiring on bp, OTA1 drains, b slice gates, R3
+    parameter real cout = 238.2e-15 from [0:inf);  // wiring on outp, OTA2 drains, R4
     // Review run codestep at ss_cold: VC back within 1 mV of a 256 to 287 mV
     // excursion 12 to 15 us after a code step, about five time constants
     parameter real tau_code = 2.7e-6 from (0:inf);
