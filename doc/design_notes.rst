@@ -1308,6 +1308,71 @@ inputs could have moved within a nanosecond of a clock edge.
 Fix: the times are written in nanoseconds to the picosecond, and the bench
 fails on that warning.
 
+Fourth round: the crossings
+===========================
+
+Runs at every crossing of the supply (1.71 and 1.89 V) and temperature
+(-40, 27 and 85 C) ranges with tt, ss and ff transistors, passives paired
+with the process as at the sign-off corners. ``review/lowband.sp`` gives the
+low-band gain of the whole circuit at code 2 (schematic, one operating point
+and two one-point ac runs, about a minute a corner) and what sets it: k_err,
+the error of g R_u of each path from \|H(0)\| = k (2k - 1), the rep CM
+offset and R4's unit against Rrep's half (r4_norm), both small-signal at the
+operating point. ``make flatness`` runs the ac bench at the 18 crossings on
+the extracted core.
+
+Replica tracking over temperature
+---------------------------------
+
+The first drawn circuit missed flatness at ss, 85 C, 1.71 V (0.855 dB at
+code 3, ``signoff/apf_crossings.toml``), at ss, 85 C, 1.89 V (0.775 dB), at
+ss, 27 C, 1.71 V (0.718 dB) and at tt, 85 C (0.55 and 0.59 dB). The low band
+sat +0.83 dB at ss, 85 C, 1.71 V against +0.30 dB at tt, with the servo
+holding the replica at its string target at every corner. Over the 18
+crossings k_err ran from -1.37 % (ff, -40 C, 1.89 V) to +3.27 % (ss, 85 C,
+1.71 V), a spread of 4.65 %. Two causes, each about 4 % over the corners:
+
+- The rep loop senses repp and repn on weak-inversion gates, whose mean
+  current reads the CM low by (dv_rep/2)^2/(2 n UT). rep sat 11.7 to 16.9 mV
+  above vcm, most at cold, and Rrep's triodes, with less overdrive than R4's,
+  read 3.3 to 8.2 % high (r4_norm 0.918 to 0.967).
+- The unit's pair, one short device, loses part of its signal into its
+  degenerated mirror diode through its own r_o: Z_d g_ds is 3.6 % at
+  -40 C and 7.4 % at ff, 85 C, 1.89 V, where the pair keeps 0.357 V. The
+  8 x 8 stacks of the replica lose almost none, so the replica against the
+  unit (unit_cell bench, outputs held) moved from 0.966 to 1.005.
+
+Attempt 1, a cascode on the unit's pair drains (pfet_01v8_lvt 7/0.5, gate on
+an ideal bias, unit_cell bench): there is no bias that keeps both devices in
+saturation at ff, 85 C. At 0.4 V the pair kept 0.27 V and its gm fell (the
+differential transconductance from 9.26 to 9.07 uS at tt), and the replica
+against the unit spread over 6.6 % instead of 3.9 %. Not kept.
+
+Attempt 2, the rep loop's reference gates on the string nodes between the
+Rb halves (0.74 of the tap difference), so that the reference carries most
+of the sense's square-law error: rep sat 3.7 to 7.3 mV above vcm and the
+k_err spread fell to 3.44 %. The unit's pair loss was left.
+
+Attempt 3, kept:
+
+- The reference gates sit on the taps themselves, rep's own target, so rep
+  settles within 2.6 mV of vcm and r4_norm is 1.009 to 1.014 everywhere.
+- A resistor in each drain of the replica's pair stacks (38 kOhm of
+  res_high_po in two halves) takes 68 mV of the stacks' drain headroom, so
+  the stacks lose gain as the unit's pair does where the headroom is least.
+  On the unit_cell bench the replica against the unit spread over 3.9 % with
+  none, 0.8 % with 35 kOhm, and 45 kOhm overshoots at ff, 85 C. The sizes
+  were chosen on the low-band bench (35 and 45 kOhm, then 38).
+- The string ratio falls from 2.09 to 1.895 (Rb 44.76 um against 54.6) and
+  is centred between the slow process at 85 C, whose flatness binds with a
+  higher ratio, and the noise at ff_hot, which binds with a lower one
+  (89.88 nV/rtHz against 90).
+
+k_err over the 18 crossings then spreads over 1.8 %. f0 hardly moves with
+the centring, because f0 = f_p sqrt(2k - 1) for the pole f_p = 1/(2 pi R_u C),
+and R_u falls as k does. The drawn core took the four resistors of a row
+under the pair stacks; DRC and LVS are clean at the same area.
+
 Verilog-A model
 ===============
 

@@ -223,7 +223,7 @@ The plot is from the ac bench at tt on the extracted core, commit 74159c1 (`make
 loads in every run. In ngspice it is an OSDI device:
 
 ```
-.model apfm apf_model gu=9.322e-6 vc=1.4355
+.model apfm apf_model gu=9.322e-6 vc=1.4423
 Napf vdd vss vcm inp inn outp outn code0 code1 code2 apfm
 ```
 
@@ -254,13 +254,13 @@ threshold.
 | fpl | Hz | pole of a lagged slice (OTA1, OTA2's b slices) | 56.97e6 |
 | fpd | Hz | pole of the direct slice | 129.3e6 |
 | gou | S | output conductance per active unit and side | 154.4e-9 |
-| kr, vtr | S/V, V | triode unit conductance kr (vc - vtr), side to mid-point | 68.34e-6, 1.1694 |
-| vc | V | triode gate voltage | 1.4355 |
+| kr, vtr | S/V, V | triode unit conductance kr (vc - vtr), side to mid-point | 68.28e-6, 1.1692 |
+| vc | V | triode gate voltage | 1.4423 |
 | servo | | 0: R_u from vc, 1: R_u = (1 + serr)/(2 gu) | 0 |
 | serr | | servo error, a fraction | 0 |
 | c | F | integrating capacitance a side on b (MIM) | 10.455e-12 |
-| cb | F | other capacitance a side on b | 1.147e-12 |
-| cout | F | the IP's own capacitance on each output | 234.2e-15 |
+| cb | F | other capacitance a side on b | 1.151e-12 |
+| cout | F | the IP's own capacitance on each output | 238.2e-15 |
 | tau_code | s | lag of n behind the code pins, standing for the servo's recovery after a code step (review run codestep) | 2.7e-6 |
 
 The model bench (`benches/model.py`, a command bench over apf_core extracted
