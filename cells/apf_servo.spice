@@ -106,9 +106,7 @@ XLD2 vc vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.
 XDR vc o1 vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=20 ad=0.77 as=0.77 pd=5.92 ps=5.92
 * Rz of 320 kOhm at tt is 2.3 to 3.4 times 1/gm of the driver over the
 * corners and puts the zero at 130 to 290 kHz, at or below the replica pole
-* (about 290 kHz at tt and at ff, -40 C). At 200 um (1.8/gm) the zero sat
-* near 500 kHz, and at ff and -40 C, where the crossover doubles, the
-* margin fell to 49 deg.
+* (about 290 kHz at tt and at ff, -40 C), where the crossover doubles.
 XRZ vc cz vss sky130_fd_pr__res_high_po w=0.35 l=320
 XCM cz o1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
