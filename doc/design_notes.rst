@@ -1373,6 +1373,36 @@ the centring, because f0 = f_p sqrt(2k - 1) for the pole f_p = 1/(2 pi R_u C),
 and R_u falls as k does. The drawn core took the four resistors of a row
 under the pair stacks; DRC and LVS are clean at the same area.
 
+``make flatness`` on these cells (extracted core, review/flatness.toml;
+names give process, temperature and supply):
+
+=============  =========  =========  =======  ========  ==========
+Crossing       code_near  f0 (MHz)   flat_db  noise_nv  gain_lf_db
+=============  =========  =========  =======  ========  ==========
+ff_cold_1v71   1          0.914      0.448    72.0      -0.156
+ff_cold_1v89   1          0.926      0.434    71.8      -0.179
+ff_room_1v71   2          1.068      0.399    80.2      -0.399
+ff_room_1v89   2          1.077      0.425    80.0      -0.425
+ff_hot_1v71    2          0.965      0.406    89.6      +0.044
+ff_hot_1v89    2          0.972      0.423    89.9      -0.077
+ss_cold_1v71   2          0.937      0.395    60.4      -0.112
+ss_cold_1v89   2          0.955      0.378    60.1      -0.181
+ss_room_1v71   3          1.042      0.408    67.9      -0.273
+ss_room_1v89   3          1.055      0.398    67.7      -0.327
+ss_hot_1v71    3          0.976      0.468    75.4      -0.050
+ss_hot_1v89    3          0.985      0.403    75.7      -0.244
+tt_cold_1v71   2          1.065      0.346    63.1      -0.126
+tt_cold_1v89   2          1.080      0.340    62.8      -0.161
+tt_room_1v71   2          0.952      0.319    75.7      -0.319
+tt_room_1v89   2          0.962      0.353    75.6      -0.353
+tt_hot_1v71    3          1.085      0.352    79.5      -0.171
+tt_hot_1v89    3          1.094      0.329    79.6      -0.254
+=============  =========  =========  =======  ========  ==========
+
+Every crossing is within 0.5 dB, the slow process at 85 C, 1.71 V with the
+least room (32 mdB), and the noise at ff_hot stays within 90 nV/rtHz by
+0.12 nV/rtHz.
+
 Verilog-A model
 ===============
 
