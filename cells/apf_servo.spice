@@ -22,8 +22,8 @@ XCG g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * REFERENCE STRING
 .subckt apf_servo_string vdd vss vcm g x s2p s2n dvp dvn
 * The taps are also the rep loop's reference. The servo pairs' tails follow
-* the rep CM and drag the taps through the 4000 um2 gates, which took 7 deg
-* from the rep loop at ff_hot; 10 pF a tap holds them still.
+* the rep CM and drag the taps through the 4000 um2 gates; 10 pF a tap holds
+* them still and gives the rep loop 3 deg at ff_hot.
 XCTP s2p vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCTN s2n vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * mirror units near gm/ID 4, 0.4 % current mismatch a unit
