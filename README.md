@@ -8,8 +8,10 @@ tt, CI run of commit 16123b3). The response stays
 flat only while g R_M = 1 in every path (G R_M = 2 for the whole OTA), and a
 replica servo holds that ratio: it sets the gate voltage VC of every
 nfet_01v8_lvt triode resistor so that a replica OTA driving a replica triode
-resistor shows a gain of exactly 2(1 - c) against a res_high_po string, c
-being the replica pair's chord compression at the string voltage.
+resistor shows the gain that a res_high_po string sets, 1.895 at the string
+voltage dv. It falls short of 2 by the replica pair's chord compression at dv
+and by the drain resistors that make the replica lose gain as the unit does
+at low headroom.
 
 The circuit is hand-written SPICE on the SKY130 kit, sized from gm/ID tables
 that `make gmid` builds from ngspice sweeps (`doc/gmid/`). apf_ctrl
@@ -25,7 +27,7 @@ datasheet is `doc/datasheet.rst`.
    |      |                                                       |
  +-v------v-----+ vtail, enb[2:0]       +--------------------------v--+
  |   apf_bias   |-----------------+     |  apf_servo                  |
- | iref mirror, |                 |     |  string: dv and 2(1-c) dv   |
+ | iref mirror, |                 |     |  string: dv and 1.895 dv    |
  | code buffers |                 |     |  two-stage Miller amplifier |
  +--------------+                 |     +---+--------------^------+---+
                                   |      dv |          rep |      | VC
@@ -51,7 +53,7 @@ about the lag that the out pole adds near 10 MHz, so the gain there holds up.
 
 apf_top places the servo and the three CM loops beside the core: apf_cmfb_b
 senses m3, apf_cmfb_out senses m4 and apf_cmfb_rep senses repp and repn on its
-gates. The servo's input gates (4000 um2 a device) and the CM loops' sense
+gates against the string's taps. The servo's input gates (4000 um2 a device) and the CM loops' sense
 gates sit over wells at vdd and would follow the supply ramp, so apf_servo
 carries two power-up timers. Until about 2 us the servo inputs, m3 and m4 are
 tied to vcm, and until about 5.5 us VC is driven from a diode level near its
@@ -328,7 +330,8 @@ and `layout/apf_core.py` places and wires them with straight metal:
   replica, sized on the extracted core for f0 at code 7.
 - The replica's pair, mirror and Rs arrays are rows of series strings beside
   OTA2, each row holding both arrays of a pair (or all four mirrors of a
-  unit) in common-centroid order. Each replica unit has a row of its own for
+  unit) in common-centroid order. The drain resistors of both units share a
+  row under the pair rows. Each replica unit has a row of its own for
   the switches, the tail, the trim and fixed output sources and the
   fixed-source bias, and the bias NMOS of both units share one row.
 - Fourth-metal trunks tie the row buses together and carry the port labels;
