@@ -1403,6 +1403,47 @@ Every crossing is within 0.5 dB, the slow process at 85 C, 1.71 V with the
 least room (32 mdB), and the noise at ff_hot stays within 90 nV/rtHz by
 0.12 nV/rtHz.
 
+Servo margin on the fast process at -40 C
+-----------------------------------------
+
+The servo's margin was 47.3 to 49.7 deg at ff, -40 C (code 7 worst, either
+supply) and 51.8 deg at ss, -40 C, 1.71 V with res and cap low, against
+64.2 deg at tt. At ff and -40 C the loop crossed at 145 to 154 kHz against
+86 kHz at tt: the comparison pairs run in weak inversion, so their gm rises
+at cold, and the replica's slope against VC rises on the fast process. The
+Miller zero (Rz of 200 um res_high_po, 1.8/gm of the driver) sat near
+500 kHz and did not follow, so the replica pole and the second pole came
+inside the crossover.
+
+Stab runs over a grid of Cc (45, 50 and 55 um a side) and Rz (200, 260, 320
+and 400 um) at ff, -40 C at both supplies, tt and ss, -40 C, 1.71 V with res
+and cap low (schematic, every code):
+
+======  ======  ====================  ====================  ====
+Cc, um  Rz, um  ff, -40 C, 1.71 V     ss, -40 C, rc low     tt
+======  ======  ====================  ====================  ====
+45      200     49.3 (146 kHz)        51.8                  64.2
+45      260     56.8                  57.9                  70.6
+45      320     63.1 (162 kHz)        63.6                  76.5
+45      400     69.3                  70.4                  83.2
+50      200     57.0                  58.6                  70.7
+55      200     63.9 (109 kHz)        64.7                  75.9
+======  ======  ====================  ====================  ====
+
+A larger Cc also buys margin but slows the loop by its own ratio; a longer
+Rz moves the zero down onto the replica pole (about 290 kHz at tt and at ff,
+-40 C) and keeps the crossover. Rz is 320 um (2.3 to 3.4 times 1/gm of the
+driver over the corners, zero at 130 to 290 kHz). On the cells before the
+replica change the servo's margin was then 63.1 to 86.7 deg over the 23
+corners of the grid runs and ``review/crossings.toml``, and settling at tt,
+ss_cold and ff_hot moved from 17.9, 28.6 and 19.8 us to 17.4, 28.6 and
+19.8 us (tran bench, extracted core).
+
+Moving the rep loop's reference onto the taps then took its margin at
+ff_hot from 61.0 to 54.3 deg: the servo pairs' tails follow the rep CM and
+drag the taps through their 4000 um2 gates. 5 pF of MIM on each tap gave
+56.1 deg and 10 pF 57.1 deg at ff_hot; the cells carry 10 pF.
+
 Verilog-A model
 ===============
 
