@@ -1439,9 +1439,10 @@ corners of the grid runs and ``review/crossings.toml``, and settling at tt,
 ss_cold and ff_hot moved from 17.9, 28.6 and 19.8 us to 17.4, 28.6 and
 19.8 us (tran bench, extracted core).
 
-Moving the rep loop's reference onto the taps then took its margin at
-ff_hot from 61.0 to 54.3 deg: the servo pairs' tails follow the rep CM and
-drag the taps through their 4000 um2 gates. 5 pF of MIM on each tap gave
+Moving the rep loop's reference onto the taps then took the worst CM loop
+margin at ff_hot from 61.0 deg (CI run of commit 16123b3) to 54.3 deg, in
+the rep loop: the servo pairs' tails follow the rep CM and drag the taps
+through their 4000 um2 gates. 5 pF of MIM on each tap gave
 56.1 deg and 10 pF 57.1 deg at ff_hot; the cells carry 10 pF.
 
 Verilog-A model
