@@ -311,6 +311,17 @@ under mismatch, low costs margin only.
      - low
      - Recorded in the servo cell's comment with the low-band gains it gives
      - ac.gain_lf_db at every corner in CI
+   * - X1
+     - ss, 85 C, 1.71 V: flatness 0.855 dB, the replica missing the unit's
+       pair loss and rep sitting 12 to 17 mV high
+     - medium
+     - Rep loop on the taps, replica drain resistors, string re-centred
+     - ``make flatness``; flatness in ``signoff/apf_crossings.toml``
+   * - X2
+     - ff, -40 C: servo_pm 47 to 50 deg, Miller zero above the replica pole
+     - medium
+     - Rz 320 um
+     - servo_pm in ``signoff/apf_crossings.toml``; ``make crossings``
    * - X3
      - Documents overstated settling, code 2 as nearest 1 MHz, matched noise
        and the code-step pull
