@@ -333,12 +333,15 @@ Rows not met
   a supply drop of a few microseconds, which leaves the power-up timers
   charged so that the holds do not repeat.
 - The crossings of the specification's ranges (``doc/crossings.rst``, run
-  once outside CI) miss flatness at ff with resistors and capacitors high
-  (1.40 dB), at fs (1.24 dB), at sf (0.65 dB) and at tt 85 C 1.71 V
-  (0.59 dB), THD at ss -40 C with resistors and capacitors low (1.17 %) and
-  at tt -40 C 1.71 V (1.17 %), servo_pm at the former (51.8 deg) and settling
-  at ff with resistors and capacitors high, sf and ss -40 C low (22.5 to
-  24.3 us). Each stands in ``signoff/pending``.
+  once outside CI) miss flatness and the tone's gain at ff, 85 C, 1.89 V
+  with resistors and capacitors high (2.82 dB, +1.94 dB), THD at ss -40 C
+  with resistors and capacitors low and at tt -40 C 1.71 V (1.16 %) and at
+  ff with resistors and capacitors high (1.02 %), and settling on the slow
+  process at 27 C and 85 C (27.2 to 28.6 us), at ff with resistors and
+  capacitors high, sf and ss -40 C low (22.5 to 24.0 us). Flatness holds at
+  the 18 crossings of supply and temperature with the passives paired with
+  the process (``make flatness``, 0.32 to 0.47 dB). Each miss stands in
+  ``signoff/pending``.
 
 A code step from 2 to 7 pulls VC by 0.29 V on the schematic, and further on
 the drawn core and for other steps. The circuit settles again in 11 to 15 us

@@ -1403,6 +1403,16 @@ Every crossing is within 0.5 dB, the slow process at 85 C, 1.71 V with the
 least room (32 mdB), and the noise at ff_hot stays within 90 nV/rtHz by
 0.12 nV/rtHz.
 
+``make crossings`` on the same cells also met flatness at fs (0.42 dB, 1.24
+before) and sf (0.29 dB, 0.65 before). With the passives the other way on
+the fast process (ff, 85 C, 1.89 V, res and cap high) flatness went from
+1.40 to 2.82 dB and the tone's gain from -1.02 to +1.94 dB: the drain
+resistors read high with the poly, their drop grows where the stacks have
+the least headroom, and the stacks leave saturation, so the replica loses
+far more than the unit and the servo overshoots. The compensation holds
+only while the drain resistors' drop stays well inside the stacks'
+headroom; that crossing stands in ``signoff/pending``.
+
 Servo margin on the fast process at -40 C
 -----------------------------------------
 

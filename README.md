@@ -112,9 +112,11 @@ present ones replaced because they left 16 of the 30 mismatch samples above
 0.8 dB (worst 27.95 dB) and ran out of trim at fs. The same run passed the
 planted faults (doc/faults.rst) and `signoff/apf_core.toml` (DRC, LVS,
 extraction and the core's out_cap row). `make crossings` (doc/crossings.rst)
-ran once on the present cells: the crossings at ff with res and cap high, at
-fs, sf and tt 85 C 1.71 V miss flatness (0.59 to 1.40 dB), and each miss
-stands in `signoff/pending`.
+ran once on the present cells at 13 crossings: flatness misses only at ff,
+85 C, 1.89 V with res and cap high (2.82 dB), and `make flatness` meets it at
+all 18 crossings of supply and temperature with the passives paired with the
+process (0.32 to 0.47 dB). THD and settling miss at some crossings, and each
+miss stands in `signoff/pending`.
 
 That CI run took 79.5 minutes on 8 cores, against an aim of 30 and the
 earlier runs' 15 to 18 minutes on the same benches less the model, logic and
@@ -161,6 +163,7 @@ Longer records, not run by CI:
 | `make doc/layout.png` | The picture of the drawn core below (needs matplotlib) |
 | `make model-records` | THD against amplitude, f0 and phase over the code range, and flatness against servo error, all on the model with the tt parameters of the model bench, recorded in `doc/model_records.rst` (runs the model bench at tt first if its run folder is missing or stale; needs matplotlib) |
 | `make crossings` | ac, tran and stab once at each crossing of the specification's ranges (`review/crossings.toml`), recorded in `doc/crossings.rst`; `make -j2 crossings` runs two corners at a time |
+| `make flatness` | The ac bench at the 18 crossings of supply and temperature with tt, ss and ff, passives paired with the process (`review/flatness.toml`), extracted core; signoff's table in `build/flatness/spec/table.md`, the figures in `doc/design_notes.rst` |
 
 ## Pins
 
@@ -206,7 +209,7 @@ clean clones of the cells with the first servo and CM loops took 10.9 and 9.4 mi
 | `cells/` | One block a file: apf_ota, apf_trires, apf_cmfb, apf_replica, apf_servo, apf_bias, apf_core, apf_top |
 | `benches/` | The three benches and their posts, and `core_cap.sp` for the drawn core |
 | `python/apftools/` | Raw-file reader, response and tone measurements, gm/ID tables |
-| `review/` | Review decks and configurations: `review.toml` (`make review`), `unit.toml` (unit cell, HD3 split, replica offset), `crossings.toml` (`make crossings`) |
+| `review/` | Review decks and configurations: `review.toml` (`make review`), `unit.toml` (unit cell, HD3 split, replica offset), `crossings.toml` (`make crossings`), `flatness.toml` (`make flatness`), `lowband.sp` (low-band gain and what sets it) |
 | `rtl/` | `apf_ctrl.sv`, the code register and settle timer |
 | `flow/` | The flow configuration and constraints of apf_ctrl for sky130hd |
 | `tests/` | Unit tests of the measurement code, inputs in `tests/cases/`, patches of the planted faults in `tests/faults/` |
