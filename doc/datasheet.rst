@@ -130,8 +130,7 @@ Results
 -------
 
 The transistor figures are from ``signoff run signoff/apf.toml`` in the
-clean-clone CI run of commit 16123b3, whose cells are those of commit
-2523562 (both runs give the same figures). The
+clean-clone CI run of commit f98037d. The
 ac and tran benches simulate the core as extracted from its layout (Magic,
 capacitance only) with the bias, the servo and the CM loops on the schematic.
 The stab bench joins the blocks itself and runs every block on the schematic.
@@ -149,7 +148,7 @@ figures from the ctrl and flow benches (``doc/logic.rst``) of the same run.
      - Netlist
    * - f0 of the code nearest 1 MHz
      - 0.85 to 1.15 MHz
-     - 0.957
+     - 0.958
      - 0.937
      - 0.972
      - extracted
@@ -161,61 +160,61 @@ figures from the ctrl and flow benches (``doc/logic.rst``) of the same run.
      - extracted
    * - f0 at code 7, tt
      - at least 2 MHz
-     - 2.017
+     - 2.019
      -
      -
      - extracted
    * - Flatness, 100 kHz to 10 MHz
      - at most 0.5 dB
-     - 0.485
-     - 0.440
-     - 0.426
+     - 0.344
+     - 0.395
+     - 0.423
      - extracted
    * - Flatness over 30 mismatch samples, tt
      - at most 0.8 dB
-     - 0.29 to 1.34, 8 of 30 above
+     - 0.26 to 1.72, 11 of 30 above
      -
      -
      - extracted
    * - Input-referred noise at 1 MHz
      - at most 90 nV/rtHz
-     - 74.0
-     - 60.1
+     - 75.7
+     - 60.4
      - 89.9
      - extracted
    * - THD at 1 MHz, 100 mVpp
      - at most 1 %
-     - 0.75
-     - 1.19
+     - 0.74
+     - 1.18
      - 0.65
      - extracted
    * - Gain of the 1 MHz tone after power-up
      - -0.5 to 0.5 dB
-     - 0.23
-     - -0.01
+     - -0.20
+     - -0.09
      - -0.16
      - extracted
    * - Lag of the 1 MHz tone after power-up
      - 82 to 99.3 deg
-     - 93.0
+     - 92.9
      - 94.2
      - 92.0
      - extracted
    * - Servo phase margin, worst code
      - at least 55 deg
-     - 64.2
-     - 66.9
-     - 59.6
+     - 70.8
+     - 67.3
+     - 73.5
      - schematic
    * - CM loop phase margin, worst loop
      - at least 55 deg
-     - 62.2
-     - 61.5
-     - 61.0
+     - 59.4
+     - 60.5
+     - 57.1
      - schematic
    * - Settling from a 1 us ramp from 0 V, worst code
      - at most 20 us
-     - 17.9
+     - 17.4
      - 28.6
      - 19.8
      - extracted
@@ -227,15 +226,15 @@ figures from the ctrl and flow benches (``doc/logic.rst``) of the same run.
      - extracted
    * - Model f0 against the transistors
      - at most 5 %
-     - 0.28
-     - 0.38
-     - 0.22
+     - 0.34
+     - 0.43
+     - 0.29
      - model and extracted
    * - Flatness with the servo frozen at the tt VC (not judged)
      -
-     - 0.40
-     - 2.45
-     - 2.21
+     - 0.35
+     - 1.60
+     - 2.76
      - model
    * - Failed checks of apf_ctrl's bench around the model
      - 0
@@ -262,8 +261,8 @@ figures from the ctrl and flow benches (``doc/logic.rst``) of the same run.
      -
      - routed logic
 
-Stretch rows: flatness within 0.25 dB is not met at any corner (0.426 to
-0.485 dB), and noise within 60 nV/rtHz is not met either (60.1 to 89.9).
+Stretch rows: flatness within 0.25 dB is not met at any corner (0.344 to
+0.423 dB), and noise within 60 nV/rtHz is not met either (60.4 to 89.9).
 
 The noise figures are of the matched circuit. Mismatch turns common-mode
 noise of the out loop into differential noise, and over the 30 mismatch
@@ -317,12 +316,13 @@ and 938 um2 of cell area.
 Rows not met
 ------------
 
-- Flatness over mismatch: 8 of the 30 fixed-seed samples exceed 0.8 dB
-  (worst 1.34 dB). The servo's comparison error is 0.54 % sigma and the CM
+- Flatness over mismatch: 11 of the 30 fixed-seed samples exceed 0.8 dB
+  (worst 1.72 dB). Their low band spreads by 0.68 dB sigma about -0.28 dB,
+  since the string is centred over the crossings and puts tt at -0.33 dB. The servo's comparison error is 0.54 % sigma and the CM
   offsets 0.42 to 0.60 mV sigma. What remains is a common error of gm R_M
   from the replica's offset and the match of its gm to the unit's. Eight
   attempts are recorded in ``doc/design_notes.rst``.
-- THD at ss_cold: 1.19 % against 1 %. HD3 of the input pairs dominates
+- THD at ss_cold: 1.18 % against 1 %. HD3 of the input pairs dominates
   (0.66 % a unit at ss_cold against 0.10 % a triode). Three attempts are
   recorded, the best at 1.17 %.
 - Settling at ss_cold: 28.6 us against 20 us. The b and out CM integrators

@@ -1413,6 +1413,12 @@ far more than the unit and the servo overshoots. The compensation holds
 only while the drain resistors' drop stays well inside the stacks'
 headroom; that crossing stands in ``signoff/pending``.
 
+The centring also moves the mismatch row. The string had leaned the low band
+at tt to +0.30 dB, which put the mean of the 30 samples near zero (+0.22 dB).
+Centred over the crossings, tt sits at -0.33 dB and the samples at -0.28 dB
+mean, 0.68 dB sigma (0.65 before), so 11 of 30 exceed 0.8 dB (worst 1.72 dB)
+against 8 of 30 (worst 1.34 dB) in the CI run of commit f98037d.
+
 Servo margin on the fast process at -40 C
 -----------------------------------------
 
