@@ -1368,10 +1368,18 @@ Attempt 3, kept:
   higher ratio, and the noise at ff_hot, which binds with a lower one
   (89.88 nV/rtHz against 90).
 
-k_err over the 18 crossings then spreads over 1.8 %. f0 hardly moves with
+The first centring (35 kOhm, Rb 45.09 um) met flatness at the 18 crossings
+(0.25 to 0.49 dB) but put the noise at ff_hot at 90.07 nV/rtHz, over its
+limit, since the input-referred noise goes about as 1/k. 38 kOhm raises k
+at ff, 85 C by 0.7 % and at ss, 85 C by 0.2 %, and Rb 44.76 um then meets
+both rows. k_err over the 18 crossings spreads over 1.8 %. f0 hardly moves with
 the centring, because f0 = f_p sqrt(2k - 1) for the pole f_p = 1/(2 pi R_u C),
 and R_u falls as k does. The drawn core took the four resistors of a row
-under the pair stacks; DRC and LVS are clean at the same area.
+under the pair stacks. Its first drawing failed LVS (the e nets open) and
+the third-metal spacing and area rules, because the row's buses stopped at
+the row's own 18 um while the replica's trunks land further right; the
+buses now run across the replica's full width, and DRC and LVS are clean
+at the same area.
 
 ``make flatness`` on these cells (extracted core, review/flatness.toml;
 names give process, temperature and supply):
