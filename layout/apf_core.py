@@ -707,12 +707,18 @@ def rs_row(library, rs, name, strings, series):
         block.via1(b[0], ring[1])
         block.vwire(M2, b[0], ring[1], b[1] + 0.8, W2)
         x += series * RS_PITCH
-    ring = rs.terms["bb"]
+    return finish_resistor_row(block, channel, rs, y, first, x, 0)
+
+
+def finish_resistor_row(block, channel, res, y, first, x, width):
+    """The vss rail over the rings, then the buses across width or the row."""
+    ring = res.terms["bb"]
     rail = y + (ring[1] + ring[3]) / 2
-    block.width = x - RS_PITCH + rs.x1 + 1.2
-    block.hwire(M1, rail, first + rs.x0 + 0.2, block.width - 0.1, 0.32)
-    block.via1(block.width - 0.4, rail)
-    channel.line(block.width - 0.4, rail, "vss")
+    end = x - RS_PITCH + res.x1 + 1.2
+    block.hwire(M1, rail, first + res.x0 + 0.2, end - 0.1, 0.32)
+    block.via1(end - 0.4, rail)
+    channel.line(end - 0.4, rail, "vss")
+    block.width = max(end, width)
     block.height = channel.finish(block.width)
     block.channel = channel
     return block
@@ -733,16 +739,7 @@ def rx_row(library, rx, name, ends, width):
             block.via1(top[0], top[1] + 0.8)
             channel.line(top[0], top[1] + 0.8, net)
         x += 2 * RS_PITCH
-    ring = rx.terms["bb"]
-    rail = y + (ring[1] + ring[3]) / 2
-    end = x - RS_PITCH + rx.x1 + 1.2
-    block.hwire(M1, rail, first + rx.x0 + 0.2, end - 0.1, 0.32)
-    block.via1(end - 0.4, rail)
-    channel.line(end - 0.4, rail, "vss")
-    block.width = max(end, width)
-    block.height = channel.finish(block.width)
-    block.channel = channel
-    return block
+    return finish_resistor_row(block, channel, rx, y, first, x, width)
 
 
 SWITCHES = ("apf_switch", "apf_fixswitch")
