@@ -35,8 +35,7 @@ Cwvc xdut.vc 0 50f
 Cwrp xdut.repp 0 20f
 Cwrn xdut.repn 0 20f
 
-* LOAD: biased copy of apf_ota1 plus 50 fF a side, on a supply of its own
-* so that idd counts the IP alone
+* LOAD: biased copy of apf_ota1 plus 50 fF a side, as in the ac bench
 Vddl vddl 0 {vdd}
 XLSW lst 0 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLREF lvt lvt lst vddl sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
